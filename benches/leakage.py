@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""leakage bench: dormant array at the locked VDDL against a flat array at VDDH."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hagstone import calibration, canary, ngspice  # noqa: E402
+from hagstone.table import read_table  # noqa: E402
+
+ROWS = 16
+COLUMNS = 16
+GMIN = 1e-17
+SETTLE = 2e-6
+AGREEMENT = 0.01
+
+
+def bitlines():
+    return " ".join(f"bl{c} blb{c}" for c in range(COLUMNS))
+
+
+def precharge():
+    lines = "Vbitlines vddh vddh_bitlines 0\nRprecharge 0 pre_b 10k\n"
+    for c in range(COLUMNS):
+        lines += f"Xprecharge{c} bl{c} blb{c} pre_b vddh_bitlines precharge\n"
+    return lines
+
+
+def dormant_deck(environment, code, gmin):
+    low = calibration.code_volts(code)
+    text = ["dormant array at the locked VDDL\n", environment.includes(),
+            f".option klu gmin={gmin:g} abstol={gmin:g}\n",
+            f"Vvddh vddh 0 {environment.vdd}\n",
+            "Varray vddh vddh_array 0\n",
+            "Vvref vref_source 0 1.2\nRvref vref_source vref 1k\n"]
+    for bit in range(4):
+        rail = "vddh" if (code >> bit) & 1 else "0"
+        text.append(f"Rcode{bit} {rail} code{bit} 10k\n")
+    text.append("Xgenerator vref code0 code1 code2 code3 vddl_out vddh 0 vddl_gen\n")
+    text.append("Vvddl vddl_out vddl 0\n")
+    text.append("Rdeselect vddh dec_b 10k\n")
+    for r in range(ROWS):
+        text.append(f"Xrow{r} dec_b {bitlines()} wla vddh_array vddl 0 sram_row\n")
+    text.append(f"Xcanary dec_b {bitlines()} wla vddh_array vddl 0 canary_row\n")
+    text.append("Rwla vddh wla 100k\n")
+    text.append(precharge())
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            bit = (r + c) % 2
+            text.append(f".ic v(xrow{r}.xcell{c}.q)={low * bit:.3f} v(xrow{r}.xcell{c}.qb)={low * (1 - bit):.3f}\n")
+    for c in range(COLUMNS):
+        text.append(f".ic v(xcanary.xcell{c}.q)={low:.3f} v(xcanary.xcell{c}.qb)=0\n")
+    text.append(f".tran 20n {SETTLE:g}\n.control\nrun\n")
+    text.append("wrdata dormant.txt i(varray) i(vbitlines) i(vvddl) v(vddl)\n.endc\n.end\n")
+    return "".join(text)
+
+
+def flat_deck(environment, gmin):
+    vdd = environment.vdd
+    text = ["flat array with every cell supply at VDDH\n", environment.includes(),
+            f".option klu gmin={gmin:g} abstol={gmin:g}\n",
+            f"Vvddh vddh 0 {vdd}\n",
+            "Varray vddh vddh_array 0\n"]
+    for r in range(ROWS + 1):
+        cell = "canary_cell" if r == ROWS else "bitcell"
+        for c in range(COLUMNS):
+            text.append(f"Xcell{r}_{c} bl{c} blb{c} 0 vddh_array vddh_array 0 {cell}\n")
+    text.append(precharge())
+    for r in range(ROWS + 1):
+        for c in range(COLUMNS):
+            bit = 1 if r == ROWS else (r + c) % 2
+            text.append(f".ic v(xcell{r}_{c}.q)={vdd * bit:.3f} v(xcell{r}_{c}.qb)={vdd * (1 - bit):.3f}\n")
+    text.append(f".tran 20n {SETTLE:g}\n.control\nrun\n")
+    text.append("wrdata flat.txt i(varray) i(vbitlines)\n.endc\n.end\n")
+    return "".join(text)
+
+
+def settled(table, name):
+    """Mean over the last quarter of the run, in amperes drawn."""
+    time = table["time"]
+    mask = time >= 0.75 * time[-1]
+    return float(np.mean(table[name][mask]))
+
+
+def cut(environment, code, gmin, folder):
+    ngspice.run(dormant_deck(environment, code, gmin), "dormant", folder)
+    ngspice.run(flat_deck(environment, gmin), "flat", folder)
+    dormant = read_table(folder / "dormant.txt", ["rows", "bitlines", "vddl", "vddl_volts"])
+    flat = read_table(folder / "flat.txt", ["rows", "bitlines"])
+    rows = settled(dormant, "rows")
+    from_vddh = rows + settled(dormant, "bitlines")
+    # Current that the rows push into VDDL is sunk by the generator and is not
+    # counted twice; current that they draw from VDDL is.
+    from_vddl = max(settled(dormant, "vddl"), 0.0)
+    drawn = from_vddh + from_vddl
+    reference = settled(flat, "rows") + settled(flat, "bitlines")
+    return 100.0 * (1.0 - drawn / reference), drawn, reference, rows, settled(dormant, "vddl")
+
+
+def main():
+    environment = ngspice.Environment()
+    found = canary.search(environment, environment.folder / "search")
+    code = found["locked_code"]
+    figure, drawn, reference, rows, from_vddl = cut(environment, code, GMIN, environment.folder / "gmin")
+    check = cut(environment, code, 10 * GMIN, environment.folder / "gmin10")[0]
+    for name, value in found.items():
+        print(f"{name} = {value:g}")
+    print(f"array_flat_na = {reference * 1e9:.4f}")
+    print(f"array_dormant_na = {drawn * 1e9:.4f}")
+    print(f"header_leakage_na = {rows * 1e9:.4f}")
+    print(f"rows_from_vddl_na = {from_vddl * 1e9:.4f}")
+    print(f"cut_pct = {figure:.3f}")
+    print(f"cut_pct_gmin10 = {check:.3f}")
+    if abs(check - figure) > AGREEMENT * abs(figure):
+        sys.exit(f"cut_pct moves from {figure:.3f} to {check:.3f} at ten times gmin")
+
+
+if __name__ == "__main__":
+    main()

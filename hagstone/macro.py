@@ -1,0 +1,137 @@
+"""Decks of the whole macro driven through kit inverters."""
+import numpy as np
+
+from . import calibration, stimulus
+from .measure import average
+from .table import read_table
+
+ROWS = 16
+COLUMNS = 16
+PERIOD = 100e-9
+HIGH = 50e-9
+START = 300e-9
+LEAD = 50e-9
+SAMPLE = 90e-9
+DOUT_FF = 15
+MAX_STEP = 5e-9
+
+
+def ports():
+    return ("clk cen we canary " + " ".join(f"a{b}" for b in range(4)) + " "
+            + " ".join(f"din{c}" for c in range(COLUMNS)) + " "
+            + " ".join(f"dout{c}" for c in range(COLUMNS)) + " "
+            + " ".join(f"code{b}" for b in range(4)) + " vref vddh 0")
+
+
+def row_names():
+    return [f"xrow{r}" for r in range(ROWS)] + ["xcanary"]
+
+
+def deck(environment, code, cycles, title, initial=None, extra_nodes=(), gmin=None):
+    """Deck of the macro at a VDDL code running cycles, a list of input dicts.
+
+    Each dict has cen, we, canary, a and din for one clock cycle. initial maps
+    (row, column) to the bit a cell holds at the start. Without it no cell is
+    preset, and every cell starts balanced until its row is written.
+    """
+    vdd = environment.vdd
+    count = len(cycles)
+    stop = START + count * PERIOD
+    lines = [f"{title}\n", environment.includes("sram_macro.spice"), ".option klu\n"]
+    if gmin is not None:
+        lines.append(f".option gmin={gmin:g} abstol={gmin:g}\n")
+    lines.append(f"Vvddh vddh 0 {vdd}\n")
+    lines.append(f"Vdrive drive 0 {vdd}\n")
+    lines.append("Vvref vref_source 0 1.2\nRvref vref_source vref 1k\n")
+
+    lines.append("\n* code, held through 10 kOhm\n")
+    for bit in range(4):
+        rail = "drive" if (code >> bit) & 1 else "0"
+        lines.append(f"Rcode{bit} {rail} code{bit} 10k\n")
+
+    lines.append("\n* inputs through kit inverters, sources inverted\n")
+    inputs = {"cen": [c["cen"] for c in cycles], "we": [c["we"] for c in cycles],
+              "canary": [c["canary"] for c in cycles]}
+    for bit in range(4):
+        inputs[f"a{bit}"] = [(c["a"] >> bit) & 1 for c in cycles]
+    for bit in range(COLUMNS):
+        inputs[f"din{bit}"] = [(c["din"] >> bit) & 1 for c in cycles]
+    clock_points = stimulus.clock(PERIOD, HIGH, START, count, vdd)
+    lines.append(stimulus.pwl("clk", "clk_in", [(t, vdd - v) for t, v in clock_points]))
+    lines.append("Xclk clk_in 0 0 drive drive clk sky130_fd_sc_hd__inv_4\n")
+    for name, values in inputs.items():
+        points = stimulus.levels([1 - v for v in values], PERIOD, START, vdd, LEAD)
+        lines.append(stimulus.pwl(name, f"{name}_in", points))
+        lines.append(f"X{name} {name}_in 0 0 drive drive {name} sky130_fd_sc_hd__inv_2\n")
+
+    lines.append("\nXmacro " + ports() + " sram_macro\n")
+    for bit in range(COLUMNS):
+        lines.append(f"Cdout{bit} dout{bit} 0 {DOUT_FF}f\n")
+
+    if initial:
+        # Every .ic makes each operating-point iteration far slower in ngspice,
+        # so only benches that need stored data preset it.
+        lines.append("\n* stored data; a symmetric cell is metastable at DC\n")
+        low = calibration.code_volts(code)
+        for (r, c), bit in sorted(initial.items()):
+            row = "xcanary" if r == ROWS else f"xrow{r}"
+            lines.append(f".ic v(xmacro.{row}.xcell{c}.q)={low * bit:.3f} "
+                         f"v(xmacro.{row}.xcell{c}.qb)={low * (1 - bit):.3f}\n")
+
+    lines.append(f".tran 50p {stop:.6g} 0 {MAX_STEP:g}\n")
+    lines.append(".control\nrun\n")
+    lines.append(f"wrdata waves.txt {' '.join(node for _, node in nodes(extra_nodes))}\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def nodes(extra=()):
+    """(name, ngspice vector) pairs saved by every macro deck."""
+    pairs = [("clk", "v(clk)"), ("vddl", "v(xmacro.vddl)"),
+             ("idd", "i(vvddh)"), ("iref", "i(vvref)")]
+    pairs += [(f"dout{c}", f"v(dout{c})") for c in range(COLUMNS)]
+    for row in row_names():
+        pairs += [(f"{row}.wl", f"v(xmacro.{row}.wl)"), (f"{row}.vcell", f"v(xmacro.{row}.vcell)")]
+    pairs += list(extra)
+    return pairs
+
+
+def waves(folder, extra=()):
+    return read_table(folder / "waves.txt", [name for name, _ in nodes(extra)])
+
+
+def rise_time(cycle):
+    return START + cycle * PERIOD
+
+
+def word_at(table, instant, vdd):
+    """DOUT as a word at an instant."""
+    time = table["time"]
+    word = 0
+    for c in range(COLUMNS):
+        if np.interp(instant, time, table[f"dout{c}"]) > vdd / 2:
+            word |= 1 << c
+    return word
+
+
+def wordline_lead(table, after):
+    """Worst wordline minus VCELL at the far ends over every row, in volts."""
+    time = table["time"]
+    mask = time >= after
+    lead = {}
+    for row in row_names():
+        difference = table[f"{row}.wl"][mask] - table[f"{row}.vcell"][mask]
+        lead[row] = float(np.max(difference))
+    return lead
+
+
+def vddl_deviation(table, reference_before, after, before):
+    """Mean and peak of VDDL less its idle value, time-weighted, in volts."""
+    time = table["time"]
+    idle = time < reference_before
+    reference = float(np.mean(table["vddl"][idle]))
+    mean = average(time, table["vddl"], after, before) - reference
+    mask = (time >= after) & (time <= before)
+    deviation = table["vddl"][mask] - reference
+    peak = float(deviation[np.argmax(np.abs(deviation))])
+    return reference, mean, peak

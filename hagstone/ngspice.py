@@ -1,0 +1,60 @@
+"""Runs ngspice decks for the command benches, one thread a run."""
+import os
+import subprocess
+from pathlib import Path
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FATAL = ("timestep too small", "Transient solution failed", "simulation(s) aborted",
+         "doAnalyses: ", "Error: ", "singular matrix")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Environment:
+    """The corner and files that signoff hands to a command bench."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing} is not set") from None
+        self.root = Path(__file__).resolve().parent.parent
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+    def includes(self, *cells):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {self.root / 'cells' / cell}" for cell in cells]
+        return "\n".join(lines) + "\n"
+
+
+def run(deck, name, folder):
+    """Writes deck as folder/name.sp, runs it and returns its log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    for marker in FATAL:
+        if marker in text:
+            raise SimulationError(f"{name}: '{marker.strip()}' in {log}")
+    return text
