@@ -331,11 +331,6 @@ Xo126b x b126 vddh 0 vddl vddl 0 half_cell
 Xo127a x a127 vddh 0 vddl vddl 0 half_cell
 Xo127b x b127 vddh 0 vddl vddl 0 half_cell
 
-.ic v(xc0.q)=0.7 v(xc0.qb)=0 v(xc1.q)=0.7 v(xc1.qb)=0 v(xc2.q)=0.7 v(xc2.qb)=0 v(xc3.q)=0.7 v(xc3.qb)=0
-.ic v(xc4.q)=0.7 v(xc4.qb)=0 v(xc5.q)=0.7 v(xc5.qb)=0 v(xc6.q)=0.7 v(xc6.qb)=0 v(xc7.q)=0.7 v(xc7.qb)=0
-.ic v(xc8.q)=0.7 v(xc8.qb)=0 v(xc9.q)=0.7 v(xc9.qb)=0 v(xc10.q)=0.7 v(xc10.qb)=0 v(xc11.q)=0.7 v(xc11.qb)=0
-.ic v(xc12.q)=0.7 v(xc12.qb)=0 v(xc13.q)=0.7 v(xc13.qb)=0 v(xc14.q)=0.7 v(xc14.qb)=0 v(xc15.q)=0.7 v(xc15.qb)=0
-.ic v(xkeep1.q)=0.7 v(xkeep1.qb)=0 v(xkeep0.q)=0 v(xkeep0.qb)=0.7
 
 .save v(vddh) v(vddl) v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb) v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb) v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb) v(xkeep1.q) v(xkeep1.qb) v(xkeep0.q) v(xkeep0.qb)
 .save v(ka0) v(kb0)
@@ -372,12 +367,10 @@ Xo127b x b127 vddh 0 vddl vddl 0 half_cell
 .save v(a120) v(b120) v(a121) v(b121) v(a122) v(b122) v(a123) v(b123) v(a124) v(b124) v(a125) v(b125) v(a126) v(b126) v(a127) v(b127)
 
 .control
-tran 20n 176u 0 500n
-let high_level = v(vddh)[0]
+op
+let high_level = v(vddh)
 set high = $&high_level
-wrdata search.txt v(vddl) v(xc0.q) v(xc0.qb) v(xc1.q) v(xc1.qb) v(xc2.q) v(xc2.qb) v(xc3.q) v(xc3.qb) v(xc4.q) v(xc4.qb) v(xc5.q) v(xc5.qb) v(xc6.q) v(xc6.qb) v(xc7.q) v(xc7.qb) v(xc8.q) v(xc8.qb) v(xc9.q) v(xc9.qb) v(xc10.q) v(xc10.qb) v(xc11.q) v(xc11.qb) v(xc12.q) v(xc12.qb) v(xc13.q) v(xc13.qb) v(xc14.q) v(xc14.qb) v(xc15.q) v(xc15.qb) v(xkeep1.q) v(xkeep1.qb) v(xkeep0.q) v(xkeep0.qb)
 destroy all
-
 * butterflies at every code, the locked one among them
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let level0 = $high * (floor($code / 1) - 2 * floor($code / 2))

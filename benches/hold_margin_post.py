@@ -14,21 +14,13 @@ from hagstone.table import TableError, read_table  # noqa: E402
 CANARIES = 16
 CELLS = 128
 CODES = 16
-STEP = 11e-6
-WAIT = 8e-6
 
 
-def first_flip(search):
-    """Code at whose check any canary holds q below qb, or -1."""
-    for k in range(CODES):
-        when = k * STEP + WAIT
-        if when > search["time"][-1]:
-            raise TableError("search ends before its last check")
-        for i in range(CANARIES):
-            q = np.interp(when, search["time"], search[f"q{i}"])
-            qb = np.interp(when, search["time"], search[f"qb{i}"])
-            if q < qb:
-                return 15 - k
+def first_failure(canary_margins):
+    """Highest code, stepping down from 15, at which a canary has lost its 1 state, or -1."""
+    for code in range(CODES - 1, -1, -1):
+        if np.any(canary_margins[:, code] <= 0.0):
+            return code
     return -1
 
 
@@ -42,11 +34,6 @@ def lock_for(flip):
 
 def main(folder):
     folder = Path(folder)
-    names = ["vddl"] + [f"{side}{i}" for i in range(CANARIES) for side in ("q", "qb")]
-    search = read_table(folder / "search.txt", names + ["keep1_q", "keep1_qb", "keep0_q", "keep0_qb"])
-    flip = first_flip(search)
-    locked, no_flip, cal_error = lock_for(flip)
-
     curves = ["vddl"] + [f"{side}{i}" for i in range(CANARIES) for side in ("ka", "kb")]
     curves += [f"{side}{i}" for i in range(CELLS) for side in ("a", "b")]
     levels = np.zeros(CODES)
@@ -62,6 +49,9 @@ def main(folder):
             cell_margins[i, code] = hold_margin(x, sweep[f"a{i}"], sweep[f"b{i}"])
     if np.any(np.diff(levels) <= 0):
         raise TableError("VDDL does not rise with the code")
+
+    flip = first_failure(canary_margins)
+    locked, no_flip, cal_error = lock_for(flip)
 
     canary_limits = [hold_limit(levels, canary_margins[i]) for i in range(CANARIES)]
     cell_limits = [hold_limit(levels, cell_margins[i]) for i in range(CELLS)]

@@ -104,10 +104,12 @@ def test_post_script_fails_without_its_files(cases):
     assert "snm_mv" not in result.stdout
 
 
-def test_post_script_fails_on_a_garbled_search(cases):
+def test_post_script_fails_on_a_garbled_sweep(cases):
     folder = cases / "hold_margin_garbled"
     folder.mkdir(exist_ok=True)
-    (folder / "search.txt").write_text("0 0.7 0 0.7\n1e-6 0.7 nonsense\n")
+    for stale in folder.iterdir():
+        stale.unlink()
+    (folder / "sweep_0.txt").write_text("0 0.7 0 0.7\n1e-3 0.7 nonsense\n")
     result = run_post(folder)
     assert result.returncode != 0
     assert "snm_mv" not in result.stdout

@@ -1,0 +1,136 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix. Figures come from schematic simulations at the corner named.
+
+Row circuits
+------------
+
+Balanced cells at the operating point
+   A row bench started with every cell at q = qb = 0.23 V and VCELL stuck
+   0.1 V below VDDH. A symmetric cell sits at its metastable point at DC, and
+   sixteen of them drew crowbar current through the header. Benches that need
+   stored data now preset it with ``.ic``, and the others write before they read.
+
+Wordline release slow at code 15
+   With the VCELL detector's pull-down on VDDL, as first planned, the wordline
+   rose 3.1 ns after select at ss with code 15 against 1.2 ns at code 0. The
+   pull-down had only VDDH less VDDL of gate drive, reduced further by body
+   effect. The pull-down is now enabled by a select wire from the front
+   circuit, and the pull-up from VDDH is gated by far-end VCELL, so the trip no
+   longer depends on the code (1.0 ns at both codes, ss).
+
+VDDL switch slow at code 15
+   VCELL took over 5 ns to fall back to VDDL at ss, code 15, because the
+   nfet_01v8 switch had 0.92 V of gate drive less its body effect. It is now an
+   nfet_01v8_lvt 2 um wide.
+
+Wordline released before VCELL had settled
+   The first detector released the wordline with far-end VCELL 60 mV below
+   VDDH at tt and 110 mV at ff, code 0. Two slow inverters after the detector
+   and a 12 um header bring the gap, measured when the far-end wordline
+   passes 5% of VDDH, to 37 to 49 mV over the corners. Most of what remains
+   is the dip when the wordline driver draws its charge from VCELL.
+
+Generator
+---------
+
+OTA offset of 11.7 mV at code 0
+   The nfet_01v8 mirror diode sat at 0.72 V while the output side sat at
+   0.30 V. An nfet_01v8_lvt mirror, 10 by 3.9 um, brings the error to
+   +3.1 and -2.7 mV at tt.
+
+Tail out of headroom at code 15
+   With the input pair's n-well on VDDH the tail node sat at 1.46 V with a
+   1.62 V supply. The pair's n-well is tied to the tail.
+
+Tap 0 low by 4.3 mV
+   The contact resistance of each res_high_po segment does not scale with
+   its length. The string is built from one unit resistor, with quarter and
+   half units made of parallel units.
+
+Pair transconductance stuck near 90 uS
+   Widening the lvt pair past 60 um added no bandwidth and cut the phase
+   margin to 57 degrees through the mirror node's capacitance. The pair is
+   60 by 2.2 um.
+
+VDDL rises under 10 MHz deselects (open)
+   A scratch run dumping 100 fF from VDDH onto VDDL every 100 ns lifted VDDL
+   16 mV on average and 24 mV at peak at tt, code 0, against 10 mV. The mean
+   rise is the returned current over the OTA's transconductance, and each
+   dump steps 11 pF by 13.5 mV before the loop responds. A five-transistor OTA
+   on a 12 uA tail cannot hold 10 mV here. More MIM capacitance or a class-AB
+   output stage is needed. See also the ``function`` and ``supply_current``
+   figures.
+
+Column circuits
+---------------
+
+Offset that depended on the stored output
+   A NAND set-reset latch loaded the two StrongARM outputs differently with
+   each stored value, giving plus or minus 8 mV at tt. Matched inverters now
+   load both outputs, followed by a push-pull DOUT driver with a weak keeper.
+
+Offset sigma of 22 mV
+   The 2/0.5 input pair ran at high overdrive and passed the latch's mismatch
+   through. The pair is 4/0.5, the latch NMOS 2/0.5 and the tail 0.5/0.15
+   (sigma 8.5 mV at tt, 30 samples).
+
+Systematic offset of 3.4 mV at fs
+   Mid-rail buffers switched while both latch outputs fell together. They are
+   skewed to a low threshold.
+
+Offset read with no mismatch at ss
+   The search steps ended 1.45 ns after sense enable, before slow decisions
+   had resolved. Each step now runs 3.4 ns past sense enable.
+
+Bitcell
+-------
+
+Zero lost at fs near 0.38 V
+   At fs, 0 C, a short nfet_01v8 pull-down is weaker in subthreshold than the
+   off minimum-length pull-up. The pull-down is 0.3 um long, and the fs hold
+   limit fell to 307 mV.
+
+Leakage cut lost with a long pull-up
+   A 0.2 um pull-up cut the flat cell's leakage to 0.11 nA, so the header of
+   each dormant row dominated and the cut fell to about 18%. The pull-up is
+   back at minimum length.
+
+Canary cell
+-----------
+
+No flip at the cold corners
+   A canary whose leaker and pull-up are pfet_01v8 devices never flipped at
+   ss within 6 us at any VDDL, because pfet subthreshold currents at 0 C and
+   0.3 V are femtoamperes. A diode-connected nfet leaker returned to the
+   wordline gave flat static limits (360 to 505 mV) but still no flip within
+   8 us, even at tt, because every current at the limit is in picoamperes.
+
+Controller and benches
+----------------------
+
+d_cosim hang
+   The calibration deck hung at the operating point with a 34-bit output
+   vector. d_cosim under Icarus hangs on ports wider than 32 bits, so the
+   wrapper splits its outputs into two vectors.
+
+Clock edges through an unknown level
+   An ADC bridge with separate low and high thresholds passed each clock edge
+   through X, which Icarus counts as two edges. Both thresholds are 0.9 V.
+
+Maximum time step
+   Without a stated maximum step ngspice caps it at the ``.tran`` step, so the
+   first whole-macro decks ran 134,000 points. Every deck now states its
+   maximum step.
+
+Slow operating point with ``.ic``
+   Every ``.ic`` line made each operating-point iteration of the whole macro
+   slower: 544 initial conditions took 90 s against 5 s without them. Only
+   read_access presets cell data, and the other whole-macro benches write
+   before they read.
+
+Supply current read from the wrong variable
+   The first supply_current run printed 19,414 uA because the VDDL deviation
+   overwrote the average current in the script. The names are now distinct.
