@@ -108,6 +108,29 @@ No flip at the cold corners
    wordline gave flat static limits (360 to 505 mV) but still no flip within
    8 us, even at tt, because every current at the limit is in picoamperes.
 
+Canary without a current source
+   Designs whose leaker and pull-up were both gate-driven from the cell's own
+   nodes (pfet_01v8_lvt pull-up against an lvt pfet or diode nfet leaker)
+   flipped fast at some corners but moved their static limit from 150 mV at
+   sf to over 700 mV at fs, because the qb side's pfet against nfet ratio moves
+   with the skew corners. The canary now has a leaker of two pfet_01v8 0.42/20
+   devices in series from BLB into qb, gated by VCELL. It acts as a current
+   source of about 5 to 100 nA in a dormant row and turns off at VDDH, and a
+   long 1/1 qb pull-down sets the limit against it. Static limits are 485 to
+   535 mV over the five corners, with a flip 0.03 to 0.25 us one code below and
+   a hold one code above (nominal, no mismatch).
+
+Slow flip at ss with a bitcell-size qb pull-down
+   With a 0.64/0.3 qb pull-down and a regular pull-up on q, bitline leakage
+   lifted q 30 mV above VDDL and qb settled part-way up, so the cell took 2.3 us
+   to flip at ss. A pfet_01v8_lvt pull-up pins q at VDDL and a long 1/1
+   pull-down brings the flip to 0.25 us.
+
+Canary load on VCELL and leakage (open)
+   The leaker gates add about 140 fF a cell to the canary row's VCELL, and a
+   dormant canary cell draws 5 to 100 nA from its bitline, most at ff and sf.
+   Both need checking against the header, the VCELL lead and the leakage cut.
+
 Controller and benches
 ----------------------
 
@@ -134,3 +157,36 @@ Slow operating point with ``.ic``
 Supply current read from the wrong variable
    The first supply_current run printed 19,414 uA because the VDDL deviation
    overwrote the average current in the script. The names are now distinct.
+
+Hold bench too slow
+   The first hold_margin deck ran its canary search as a 176 us transient with
+   128 open-loop cells present and was stopped after 18 CPU minutes. The bench
+   now finds the first failing code from the canaries' open-loop curves at each
+   code, which gives their static limits, and the canary's flip time is
+   covered by the transient searches of the function, leakage and calibration
+   benches.
+
+CPU time of the benches
+-----------------------
+
+Each is one corner on this machine, one thread, from ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time at tt
+   * - function (search and 66 cycles of the whole macro)
+     - 17.3 min (first run, 2 h 48 min estimated before a maximum step was set)
+   * - calibration (controller in d_cosim, 190 us)
+     - 16.1 min, before its own canary search was added
+   * - canary search on the small deck
+     - 1.7 min
+   * - row_edges
+     - 35 s
+   * - supply_current (10 cycles, before KLU)
+     - 11.6 min
+   * - sense_offset, one sample
+     - 4.4 s
+   * - generator_loop
+     - 2 s

@@ -28,9 +28,13 @@ added cases 11 to 14. "Not yet" means no bench covers the finding today.
        femtoamperes and never flips within the 8 us wait, so the search runs to
        code 0.
      - serious
-     - The canary cell has a leaker on the node it loses.
-     - ``hold_margin`` prints ``flip_code`` and ``no_flip``, and the project row
-       ``hold_canary_flips`` gates ``no_flip``.
+     - The canary cell has a leaker into qb from the bitline, a current source
+       in a dormant row, so it flips within 0.25 us one code below its limit at
+       ss and fs (nominal, schematic).
+     - The transient canary searches of ``function``, ``leakage`` and
+       ``calibration`` print ``flip_code`` and ``no_flip``, and the project row
+       ``hold_canary_flips`` gates ``no_flip``. A mismatch run of the flip time is
+       not yet done.
    * - 3
      - The lock can sit only one code above the canary's limit, so a worst
        ordinary cell close to the canary has under 25 mV of margin.
@@ -50,8 +54,8 @@ added cases 11 to 14. "Not yet" means no bench covers the finding today.
      - moderate
      - OTA tail of about 12 uA, hvt headers.
      - ``function`` and ``supply_current`` print the VDDL mean and peak
-       deviation from its idle value. The deviation is above 10 mV (see the
-       design notes).
+       deviation from its idle value. The deviation is above 10 mV (19.6 mV mean
+       at tt in the function run), and stays open.
    * - 6
      - A VCELL detector referred to VSS trips while the row is dormant at code
        15, or cannot trip close to VDDH.
@@ -101,7 +105,8 @@ added cases 11 to 14. "Not yet" means no bench covers the finding today.
      - A canary limit just above code 0 lets the search lock at code 0 without
        a flip, with about 10 mV of hold margin.
      - serious
-     - The canary's limit is held above code 1 (0.327 V).
+     - The canary's limit is held above code 1 (0.327 V). Nominal limits are 485
+       to 535 mV over the corners.
      - Project rows ``hold_canary_flips`` (``no_flip`` is 0) and
        ``hold_canary_limit`` (``canary_limit_mv`` at least 327).
    * - 13
