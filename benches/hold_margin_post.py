@@ -40,7 +40,7 @@ def main(folder):
     canary_margins = np.zeros((CANARIES, CODES))
     cell_margins = np.zeros((CELLS, CODES))
     for code in range(CODES):
-        sweep = read_table(folder / f"sweep_{code}.txt", curves)
+        sweep = read_table(folder / f"sweep_{code}", curves)
         x = sweep["time"]
         levels[code] = np.median(sweep["vddl"])
         for i in range(CANARIES):

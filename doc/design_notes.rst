@@ -190,3 +190,16 @@ Each is one corner on this machine, one thread, from ``signoff sim``.
      - 4.4 s
    * - generator_loop
      - 2 s
+
+Time-outs under a full sign-off run
+   In the first full run the function and read_access benches were stopped by
+   their time-outs (28 and 20 minutes of wall time) because up to twelve
+   simulations shared eight cores. Their time-outs are now 60 and 45 minutes,
+   well above their CPU time of about 17 and 8 minutes at one corner.
+
+Hold bench file names
+   ngspice read ``sweep_$code.txt`` as the variable ``code.txt`` and wrote every
+   butterfly to one file named ``sweep_``. The sweeps are now written as
+   ``sweep_0`` to ``sweep_15``. The first working run at tt, mismatch sample 1,
+   gave snm_mv 213.1 at locked code 9, a canary limit of 506.8 mV and a gap of
+   376.6 mV over the worst ordinary cell, in 20 CPU minutes for the sample.

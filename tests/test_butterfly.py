@@ -109,7 +109,7 @@ def test_post_script_fails_on_a_garbled_sweep(cases):
     folder.mkdir(exist_ok=True)
     for stale in folder.iterdir():
         stale.unlink()
-    (folder / "sweep_0.txt").write_text("0 0.7 0 0.7\n1e-3 0.7 nonsense\n")
+    (folder / "sweep_0").write_text("0 0.7 0 0.7\n1e-3 0.7 nonsense\n")
     result = run_post(folder)
     assert result.returncode != 0
     assert "snm_mv" not in result.stdout
