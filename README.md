@@ -44,12 +44,14 @@ build/signoff/sram/spec/table.md. Rows not yet met are listed in signoff/pending
 |---|---|---|---|---|
 | Function, bits read back right | 512 | 512 | tt | `signoff sim signoff/sram.toml function --corner tt` |
 | Wordline above VCELL, whole pattern | at most 50 mV | 19.5 mV | tt | same run |
-| Wordline minus VCELL at the far ends, codes 15 and 0 | at most 50 mV | 11.2 mV | tt | `signoff sim signoff/sram.toml row_edges --corner tt` |
-| VDDH less VCELL as the wordline rises (project row) | at most 50 mV | 38.9 mV | tt | same run |
-| Sense-amplifier offset sigma, 30 samples | at most 15 mV | 8.5 mV | tt | sense_offset with 30 samples |
-| Generator phase margin | at least 60 deg | 74.8 deg | tt | `signoff sim signoff/sram.toml generator_loop --corner tt` |
-| Calibration lock | at most 200 cycles | 190 cycles | tt | `signoff sim signoff/sram.toml calibration --corner tt` |
-| Supply current, 10 MHz | at most 60 uA | see signoff/pending | tt | supply_current |
+| Wordline minus VCELL at the far ends, codes 15 and 0 | at most 50 mV | 5.8 to 20.3 mV | all five | row_edges in the first `make check` |
+| VDDH less VCELL as the wordline rises (project row) | at most 50 mV | 32.2 to 46.2 mV | all five | same run |
+| Far-end wordline and VCELL swing (project rows) | at least 90% | 100.8% and 102.7% or more | all five | same run |
+| Read access, code 0 | at most 6 ns | 5.0 ns | ss | read_access in the first `make check` (code 15 did not finish) |
+| Sense-amplifier offset sigma, 30 samples | at most 15 mV | 8.5 mV | tt | sense_offset in the first `make check` |
+| Hold noise margin at the locked code, one mismatch sample | at least 25 mV | 213 mV at code 9 | tt | `signoff sim signoff/sram.toml hold_margin --corner tt` (second sample timed out) |
+| Generator phase margin | at least 60 deg | 74.8 deg | tt | generator_loop during design |
+| Calibration lock | at most 200 cycles | 190 cycles | tt | calibration during design, with an earlier canary that never failed |
 
 ## Use
 
