@@ -381,7 +381,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vcode2 dc = $&level2
   let level3 = $high * (floor($code / 8) - 2 * floor($code / 16))
   alter vcode3 dc = $&level3
-  dc vx -0.1 0.85 0.01
+  dc vx -0.1 0.85 0.02
   wrdata sweep_$code v(vddl) v(ka0) v(kb0) v(ka1) v(kb1) v(ka2) v(kb2) v(ka3) v(kb3) v(ka4) v(kb4) v(ka5) v(kb5) v(ka6) v(kb6) v(ka7) v(kb7) v(ka8) v(kb8) v(ka9) v(kb9) v(ka10) v(kb10) v(ka11) v(kb11) v(ka12) v(kb12) v(ka13) v(kb13) v(ka14) v(kb14) v(ka15) v(kb15) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(a4) v(b4) v(a5) v(b5) v(a6) v(b6) v(a7) v(b7) v(a8) v(b8) v(a9) v(b9) v(a10) v(b10) v(a11) v(b11) v(a12) v(b12) v(a13) v(b13) v(a14) v(b14) v(a15) v(b15) v(a16) v(b16) v(a17) v(b17) v(a18) v(b18) v(a19) v(b19) v(a20) v(b20) v(a21) v(b21) v(a22) v(b22) v(a23) v(b23) v(a24) v(b24) v(a25) v(b25) v(a26) v(b26) v(a27) v(b27) v(a28) v(b28) v(a29) v(b29) v(a30) v(b30) v(a31) v(b31) v(a32) v(b32) v(a33) v(b33) v(a34) v(b34) v(a35) v(b35) v(a36) v(b36) v(a37) v(b37) v(a38) v(b38) v(a39) v(b39) v(a40) v(b40) v(a41) v(b41) v(a42) v(b42) v(a43) v(b43) v(a44) v(b44) v(a45) v(b45) v(a46) v(b46) v(a47) v(b47) v(a48) v(b48) v(a49) v(b49) v(a50) v(b50) v(a51) v(b51) v(a52) v(b52) v(a53) v(b53) v(a54) v(b54) v(a55) v(b55) v(a56) v(b56) v(a57) v(b57) v(a58) v(b58) v(a59) v(b59) v(a60) v(b60) v(a61) v(b61) v(a62) v(b62) v(a63) v(b63) v(a64) v(b64) v(a65) v(b65) v(a66) v(b66) v(a67) v(b67) v(a68) v(b68) v(a69) v(b69) v(a70) v(b70) v(a71) v(b71) v(a72) v(b72) v(a73) v(b73) v(a74) v(b74) v(a75) v(b75) v(a76) v(b76) v(a77) v(b77) v(a78) v(b78) v(a79) v(b79) v(a80) v(b80) v(a81) v(b81) v(a82) v(b82) v(a83) v(b83) v(a84) v(b84) v(a85) v(b85) v(a86) v(b86) v(a87) v(b87) v(a88) v(b88) v(a89) v(b89) v(a90) v(b90) v(a91) v(b91) v(a92) v(b92) v(a93) v(b93) v(a94) v(b94) v(a95) v(b95) v(a96) v(b96) v(a97) v(b97) v(a98) v(b98) v(a99) v(b99) v(a100) v(b100) v(a101) v(b101) v(a102) v(b102) v(a103) v(b103) v(a104) v(b104) v(a105) v(b105) v(a106) v(b106) v(a107) v(b107) v(a108) v(b108) v(a109) v(b109) v(a110) v(b110) v(a111) v(b111) v(a112) v(b112) v(a113) v(b113) v(a114) v(b114) v(a115) v(b115) v(a116) v(b116) v(a117) v(b117) v(a118) v(b118) v(a119) v(b119) v(a120) v(b120) v(a121) v(b121) v(a122) v(b122) v(a123) v(b123) v(a124) v(b124) v(a125) v(b125) v(a126) v(b126) v(a127) v(b127)
   destroy all
 end
