@@ -203,3 +203,12 @@ Hold bench file names
    ``sweep_0`` to ``sweep_15``. The first working run at tt, mismatch sample 1,
    gave snm_mv 213.1 at locked code 9, a canary limit of 506.8 mV and a gap of
    376.6 mV over the worst ordinary cell, in 20 CPU minutes for the sample.
+
+Controller locks above the bench's own search (open)
+   With the bitline-leaker canary the calibration bench's controller saw its
+   first failing read at code 12 at tt and locked at 14, while the bench's own
+   transient search on the small deck found its first flip lower and locked at
+   10. At ff the controller failed at code 14 and raised cal_error against a
+   search lock of 9. The reads through the sense amplifiers fail before the
+   canary's static limit. The cause is not yet found, and the project row
+   calibration_agrees holds it open.
