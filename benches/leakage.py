@@ -43,8 +43,8 @@ def dormant_deck(environment, code, gmin):
     text.append("Rdeselect vddh dec_b 10k\n")
     for r in range(ROWS):
         text.append(f"Xrow{r} dec_b {bitlines()} wla vddh_array vddl 0 sram_row\n")
-    text.append(f"Xcanary dec_b {bitlines()} wla vddh_array vddl 0 canary_row\n")
-    text.append("Rwla vddh wla 100k\n")
+    text.append(f"Xcanary dec_b cal {bitlines()} wla vddh_array vddl 0 canary_row\n")
+    text.append("Rwla vddh wla 100k\nRcal 0 cal 10k\n")
     text.append(precharge())
     for r in range(ROWS):
         for c in range(COLUMNS):

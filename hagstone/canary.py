@@ -69,8 +69,9 @@ def deck(environment, gmin):
     lines.append("Xprecharge_driver precharge_in 0 0 vddh vddh precharge_on sky130_fd_sc_hd__inv_4\n")
     lines.append("Xprecharge_buffer precharge_on 0 0 vddh vddh pre_b sky130_fd_sc_hd__inv_4\n")
     lines.append("Rdin vddh din 10k\n")
+    lines.append("Rcal vddh cal 10k\n")
 
-    lines.append(f"Xcanary dec_bc {bitlines} wla vddh vddl 0 canary_row\n")
+    lines.append(f"Xcanary dec_bc cal {bitlines} wla vddh vddl 0 canary_row\n")
     lines.append("Rwla vddh wla 100k\nCwla wla 0 15f\n")
     for c in range(COLUMNS):
         lines.append(f"Xprecharge{c} bl{c} blb{c} pre_b vddh precharge\n")

@@ -17,7 +17,7 @@ MAX_STEP = 5e-9
 
 
 def ports():
-    return ("clk cen we canary " + " ".join(f"a{b}" for b in range(4)) + " "
+    return ("clk cen we canary cal " + " ".join(f"a{b}" for b in range(4)) + " "
             + " ".join(f"din{c}" for c in range(COLUMNS)) + " "
             + " ".join(f"dout{c}" for c in range(COLUMNS)) + " "
             + " ".join(f"code{b}" for b in range(4)) + " vref vddh 0")
@@ -43,6 +43,9 @@ def deck(environment, code, cycles, title, initial=None, extra_nodes=(), gmin=No
     lines.append(f"Vvddh vddh 0 {vdd}\n")
     lines.append(f"Vdrive drive 0 {vdd}\n")
     lines.append("Vvref vref_source 0 1.2\nRvref vref_source vref 1k\n")
+
+    lines.append("\n* calibration finished, canary aid off\n")
+    lines.append("Rcal 0 cal 10k\n")
 
     lines.append("\n* code, held through 10 kOhm\n")
     for bit in range(4):

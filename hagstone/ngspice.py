@@ -10,8 +10,9 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+# d_cosim cannot roll back a rejected time step, so its two warnings void a run
 FATAL = ("timestep too small", "Transient solution failed", "simulation(s) aborted",
-         "doAnalyses: ", "Error: ", "singular matrix")
+         "doAnalyses: ", "Error: ", "singular matrix", "time reversal", "XSPICE time is behind")
 
 
 class SimulationError(RuntimeError):

@@ -22,8 +22,8 @@ def bitline_ports():
     return " ".join(f"bl{c} blb{c}" for c in range(COLUMNS))
 
 
-def row(name, cell):
-    lines = [HEADER, f".subckt {name} dec_b {bitline_ports()} wla vddh vddl vss\n"]
+def row(name, cell, extra=""):
+    lines = [HEADER, f".subckt {name} dec_b {extra}{bitline_ports()} wla vddh vddl vss\n"]
     lines.append("\n* front and back circuits\n")
     lines.append("Xfront dec_b vwf_near vsvf_near vsel_near vcell_near wl_near vddh vddl vss row_front\n")
     lines.append("Xback vcell wl vsel vwf vsvf wla vddh vss row_back\n")
@@ -128,7 +128,7 @@ def macro():
     data_registered = " ".join(f"rdin{c}" for c in bits)
     data_out = " ".join(f"dout{c}" for c in bits)
     codes = " ".join(f"code{b}" for b in range(4))
-    text = HEADER + (f".subckt sram_macro clk cen we canary {addresses} {data_in} {data_out} "
+    text = HEADER + (f".subckt sram_macro clk cen we canary cal {addresses} {data_in} {data_out} "
                      f"{codes} vref vddh vss\n")
 
     text += "\n* control and decoder\n"
@@ -141,7 +141,7 @@ def macro():
     bitlines = bitline_ports()
     for r in range(ROWS):
         text += f"Xrow{r} dec_b{r} {bitlines} wla vddh vddl vss sram_row\n"
-    text += f"Xcanary dec_bc {bitlines} wla vddh vddl vss canary_row\n"
+    text += f"Xcanary dec_bc cal {bitlines} wla vddh vddl vss canary_row\n"
     text += f"Cwla wla vss {WLA_FF:g}f\n"
 
     text += "\n* columns\n"
@@ -160,7 +160,7 @@ def macro():
 
 def main():
     (CELLS / "sram_row.spice").write_text(row("sram_row", "bitcell"))
-    (CELLS / "canary_row.spice").write_text(row("canary_row", "canary_cell"))
+    (CELLS / "canary_row.spice").write_text(row("canary_row", "canary_cell", extra="cal "))
     (CELLS / "decoder.spice").write_text(decoder())
     (CELLS / "sram_macro.spice").write_text(macro())
 
