@@ -56,13 +56,51 @@ Pair transconductance stuck near 90 uS
    60 by 2.2 um.
 
 VDDL rises under 10 MHz deselects (open)
-   A scratch run dumping 100 fF from VDDH onto VDDL every 100 ns lifted VDDL
-   16 mV on average and 24 mV at peak at tt, code 0, against 10 mV. The mean
-   rise is the returned current over the OTA's transconductance, and each
-   dump steps 11 pF by 13.5 mV before the loop responds. A five-transistor OTA
-   on a 12 uA tail cannot hold 10 mV here. More MIM capacitance or a class-AB
-   output stage is needed. See also the ``function`` and ``supply_current``
-   figures.
+   Each deselect returns the row's VCELL charge to VDDL. A scratch deck with
+   one ``sram_row`` selected for 20 ns every 100 ns, the generator at code 0
+   and 1 pF standing in for the dormant rows lifted VDDL by 19.3 mV on average
+   and 26.3 mV at peak at tt (schematic), against 10 mV. The generator's
+   closed-loop output resistance is 12 kOhm (VDDL rises 6.0 mV for each
+   microampere sunk), so the mean rise says about 1.6 uA is returned, or
+   0.16 pC a deselect, above the plan's 0.1 pC. That charge steps the 11 pF on
+   VDDL by about 14.5 mV before the loop answers, so the peak cannot come under
+   10 mV while the charge and the 10 pF stay as they are. Attempts on the OTA,
+   each in the same deck at tt, code 0:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - OTA change
+        - Output resistance
+        - Mean rise
+        - Peak rise
+      * - none (pair 60/2.2, tail 12 uA)
+        - 12.0 kOhm
+        - 19.3 mV
+        - 26.3 mV
+      * - pair 60/1
+        - 10.6 kOhm
+        - 17.0 mV
+        - 24.3 mV
+      * - pair 120/2.2
+        - 10.6 kOhm
+        - 17.1 mV
+        - 24.3 mV
+      * - pair 60/0.5
+        - 9.9 kOhm
+        - 15.8 mV
+        - 23.3 mV (offset 17 mV at code 0)
+      * - pair 120/1, tail 14 uA
+        - not run
+        - 13.9 mV
+        - 21.1 mV
+
+   The pair sits in moderate inversion (gm 84 uS at 6 uA), and doubling its
+   width barely moves it. None of these was kept: the gain is small, and the
+   last one spends 2 uA of the 5 uA left under the supply-current limit. The
+   rise is upward, towards more hold margin, so it does not threaten the data.
+   Bringing it under 10 mV needs less VCELL charge a deselect or a stronger
+   output stage than the five-transistor OTA, and stays open.
 
 Column circuits
 ---------------
