@@ -9,37 +9,87 @@ from hagstone import canary, macro, ngspice, pattern  # noqa: E402
 from hagstone.measure import worst  # noqa: E402
 
 IDLE = 2
+SETTLED_RELTOL = 1e-4
+
+# Accesses repeated at the tight tolerance: a checkerboard pair, then the
+# all-ones and all-zeros words, which kick the dormant rows hardest.
+SETTLED_ACCESSES = [(True, 2, pattern.checkerboard(2)), (False, 2, pattern.checkerboard(2)),
+                    (True, 0, pattern.ALL_ONES), (True, 1, pattern.ALL_ZEROS),
+                    (False, 0, pattern.ALL_ONES), (False, 1, pattern.ALL_ZEROS)]
+
+
+def cycles_of(accesses):
+    cycles = [dict(cen=1, we=0, canary=0, a=0, din=0)] * IDLE
+    cycles += [dict(cen=0, we=int(write), canary=0, a=row, din=data if write else 0)
+               for write, row, data in accesses]
+    return cycles
+
+
+def reads(table, accesses, vdd):
+    """(cycle, row, expected, word, undecided) of every read."""
+    found = []
+    for index, (write, row, data) in enumerate(accesses):
+        if write:
+            continue
+        cycle = IDLE + index
+        word, undecided = macro.word_at(table, macro.rise_time(cycle) + macro.SAMPLE, vdd)
+        found.append((cycle, row, data, word, undecided))
+    return found
+
+
+def run(environment, code, accesses, name, **options):
+    """Runs accesses on the whole macro; returns bits, first wrong read, leads and VDDL figures."""
+    folder = environment.folder / name
+    cycles = cycles_of(accesses)
+    text = macro.deck(environment, code, cycles, f"function {name} on the whole macro", **options)
+    ngspice.run(text, name, folder)
+    table = macro.waves(folder)
+    bits, first = pattern.score(reads(table, accesses, environment.vdd))
+    start = macro.rise_time(IDLE)
+    stop = macro.rise_time(len(cycles))
+    leads = macro.wordline_lead(table, start - 10e-9)
+    excursion = macro.excursion(table, "xcanary", start, stop)
+    deviation = macro.vddl_deviation(table, start, start, stop)
+    return bits, first, leads, excursion, deviation
 
 
 def main():
     environment = ngspice.Environment()
-    folder = environment.folder
-    found = canary.search(environment, folder / "search")
+    found = canary.search(environment, environment.folder / "search")
     code = found["locked_code"]
 
     accesses = pattern.accesses()
-    cycles = [dict(cen=1, we=0, canary=0, a=0, din=0)] * IDLE
-    cycles += [dict(cen=0, we=int(write), canary=0, a=row, din=data if write else 0)
-               for write, row, data in accesses]
-    text = macro.deck(environment, code, cycles, "function pattern on the whole macro")
-    ngspice.run(text, "pattern", folder)
-    table = macro.waves(folder)
+    bits, first, leads, excursion, (reference, mean, peak) = run(
+        environment, code, accesses, "pattern", bypass=True)
+    settled_bits, settled_first, settled_leads, settled_excursion, _ = run(
+        environment, code, SETTLED_ACCESSES, "settled", reltol=SETTLED_RELTOL)
 
-    bits = 0
-    for index, (write, row, data) in enumerate(accesses):
-        if write:
-            continue
-        instant = macro.rise_time(IDLE + index) + macro.SAMPLE
-        bits += pattern.bits_right(data, macro.word_at(table, instant, environment.vdd))
-    start = macro.rise_time(IDLE)
-    stop = macro.rise_time(len(cycles))
-    row, lead = worst(macro.wordline_lead(table, start - 10e-9), "max")
-    reference, mean, peak = macro.vddl_deviation(table, start, start, stop)
+    row, lead = worst(leads, "max")
+    settled_row, settled_lead = worst(settled_leads, "max")
+    worst_lead = max(lead, settled_lead)
+    worst_excursion = max(excursion, settled_excursion, key=abs)
+    reads_total = sum(1 for write, _, _ in accesses if not write) * pattern.COLUMNS
+    settled_total = sum(1 for write, _, _ in SETTLED_ACCESSES if not write) * pattern.COLUMNS
 
     for name, value in found.items():
         print(f"{name} = {value:g}")
     print(f"bits_ok = {bits}")
-    print(f"wl_lead_mv = {lead * 1e3:.3f}")
+    print(f"bits_read = {reads_total}")
+    print(f"bits_wrong = {reads_total - bits + settled_total - settled_bits}")
+    if first is not None:
+        cycle, row_read, expected, word, undecided = first
+        print(f"first wrong read: cycle {cycle}, row {row_read}, expected {expected:04x}, "
+              f"read {word:04x}, between levels {undecided:04x}")
+    if settled_first is not None:
+        cycle, row_read, expected, word, undecided = settled_first
+        print(f"first wrong read at reltol {SETTLED_RELTOL:g}: cycle {cycle}, row {row_read}, "
+              f"expected {expected:04x}, read {word:04x}, between levels {undecided:04x}")
+    print(f"wl_lead_pattern_mv = {lead * 1e3:.3f}")
+    print(f"wl_lead_pattern_row = {macro.row_names().index(row)}")
+    print(f"wl_lead_settled_mv = {settled_lead * 1e3:.3f}")
+    print(f"wl_lead_settled_row = {macro.row_names().index(settled_row)}")
+    print(f"wl_lead_mv = {worst_lead * 1e3:.3f}")
+    print(f"canary_vcell_excursion_mv = {worst_excursion * 1e3:.3f}")
     print(f"vddl_idle_v = {reference:.4f}")
     print(f"vddl_deviation_mean_mv = {mean * 1e3:.3f}")
     print(f"vddl_deviation_peak_mv = {peak * 1e3:.3f}")

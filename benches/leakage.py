@@ -21,6 +21,11 @@ def bitlines():
     return " ".join(f"bl{c} blb{c}" for c in range(COLUMNS))
 
 
+def stored_bit(row, column):
+    """Checkerboard in the ordinary rows, ones in the canary row (row ROWS)."""
+    return 1 if row == ROWS else (row + column) % 2
+
+
 def precharge():
     lines = "Vbitlines vddh vddh_bitlines 0\nRprecharge 0 pre_b 10k\n"
     for c in range(COLUMNS):
@@ -28,8 +33,36 @@ def precharge():
     return lines
 
 
+def cell_name(row, column, dormant):
+    if dormant:
+        return f"xcanary.xcell{column}" if row == ROWS else f"xrow{row}.xcell{column}"
+    return f"xcell{row}_{column}"
+
+
+def cell_vectors(dormant):
+    return [f"v({cell_name(r, c, dormant)}.{side})"
+            for r in range(ROWS + 1) for c in range(COLUMNS) for side in ("q", "qb")]
+
+
+def nodesets(high, dormant):
+    # A .nodeset only guides the operating point; an .ic on every cell kept it
+    # from converging at this gmin. lost_cells checks the data afterwards.
+    lines = []
+    for r in range(ROWS + 1):
+        for c in range(COLUMNS):
+            bit = stored_bit(r, c)
+            name = cell_name(r, c, dormant)
+            lines.append(f".nodeset v({name}.q)={high * bit:.3f} v({name}.qb)={high * (1 - bit):.3f}\n")
+    return "".join(lines)
+
+
+def ending(currents, dormant, name):
+    vectors = " ".join(currents + cell_vectors(dormant))
+    return (f".save {vectors}\n.tran 20n {SETTLE:g} 0 100n\n.control\nrun\n"
+            f"wrdata {name}.txt {vectors}\n.endc\n.end\n")
+
+
 def dormant_deck(environment, code, gmin):
-    low = calibration.code_volts(code)
     text = ["dormant array at the locked VDDL\n", environment.includes(),
             f".option klu gmin={gmin:g} abstol={gmin:g}\n",
             f"Vvddh vddh 0 {environment.vdd}\n",
@@ -43,17 +76,12 @@ def dormant_deck(environment, code, gmin):
     text.append("Rdeselect vddh dec_b 10k\n")
     for r in range(ROWS):
         text.append(f"Xrow{r} dec_b {bitlines()} wla vddh_array vddl 0 sram_row\n")
+    text.append("\n* calibration finished, canary aid off\n")
     text.append(f"Xcanary dec_b cal {bitlines()} wla vddh_array vddl 0 canary_row\n")
     text.append("Rwla vddh wla 100k\nRcal 0 cal 10k\n")
     text.append(precharge())
-    for r in range(ROWS):
-        for c in range(COLUMNS):
-            bit = (r + c) % 2
-            text.append(f".ic v(xrow{r}.xcell{c}.q)={low * bit:.3f} v(xrow{r}.xcell{c}.qb)={low * (1 - bit):.3f}\n")
-    for c in range(COLUMNS):
-        text.append(f".ic v(xcanary.xcell{c}.q)={low:.3f} v(xcanary.xcell{c}.qb)=0\n")
-    text.append(f".tran 20n {SETTLE:g}\n.control\nrun\n")
-    text.append("wrdata dormant.txt i(varray) i(vbitlines) i(vvddl) v(vddl)\n.endc\n.end\n")
+    text.append(nodesets(calibration.code_volts(code), True))
+    text.append(ending(["i(varray)", "i(vbitlines)", "i(vvddl)", "v(vddl)"], True, "dormant"))
     return "".join(text)
 
 
@@ -68,13 +96,24 @@ def flat_deck(environment, gmin):
         for c in range(COLUMNS):
             text.append(f"Xcell{r}_{c} bl{c} blb{c} 0 vddh_array vddh_array 0 {cell}\n")
     text.append(precharge())
+    text.append(nodesets(vdd, False))
+    text.append(ending(["i(varray)", "i(vbitlines)"], False, "flat"))
+    return "".join(text)
+
+
+def cell_names():
+    return [f"{side}{r}_{c}" for r in range(ROWS + 1) for c in range(COLUMNS) for side in ("q", "qb")]
+
+
+def lost_cells(table):
+    """(row, column) of every cell that does not hold its stored bit at the end of the run."""
+    lost = []
     for r in range(ROWS + 1):
         for c in range(COLUMNS):
-            bit = 1 if r == ROWS else (r + c) % 2
-            text.append(f".ic v(xcell{r}_{c}.q)={vdd * bit:.3f} v(xcell{r}_{c}.qb)={vdd * (1 - bit):.3f}\n")
-    text.append(f".tran 20n {SETTLE:g}\n.control\nrun\n")
-    text.append("wrdata flat.txt i(varray) i(vbitlines)\n.endc\n.end\n")
-    return "".join(text)
+            holds_one = table[f"q{r}_{c}"][-1] > table[f"qb{r}_{c}"][-1]
+            if holds_one != bool(stored_bit(r, c)):
+                lost.append((r, c))
+    return lost
 
 
 def settled(table, name):
@@ -84,19 +123,30 @@ def settled(table, name):
     return float(np.mean(table[name][mask]))
 
 
+def checked(folder, name, currents):
+    table = read_table(folder / f"{name}.txt", currents + cell_names())
+    lost = lost_cells(table)
+    if lost:
+        raise ngspice.SimulationError(f"{folder / name}: {len(lost)} cells lost their data, "
+                                      f"first at row {lost[0][0]}, column {lost[0][1]}")
+    return table
+
+
 def cut(environment, code, gmin, folder):
+    """Leakage cut in percent, with the currents behind it."""
     ngspice.run(dormant_deck(environment, code, gmin), "dormant", folder)
     ngspice.run(flat_deck(environment, gmin), "flat", folder)
-    dormant = read_table(folder / "dormant.txt", ["rows", "bitlines", "vddl", "vddl_volts"])
-    flat = read_table(folder / "flat.txt", ["rows", "bitlines"])
+    dormant = checked(folder, "dormant", ["rows", "bitlines", "vddl", "vddl_volts"])
+    flat = checked(folder, "flat", ["rows", "bitlines"])
     rows = settled(dormant, "rows")
     from_vddh = rows + settled(dormant, "bitlines")
-    # Current that the rows push into VDDL is sunk by the generator and is not
-    # counted twice; current that they draw from VDDL is.
-    from_vddl = max(settled(dormant, "vddl"), 0.0)
-    drawn = from_vddh + from_vddl
+
+    # Current that the rows push into VDDL came from VDDH and is counted there.
+    # Current that they draw from VDDL is added.
+    from_vddl = settled(dormant, "vddl")
+    drawn = from_vddh + max(from_vddl, 0.0)
     reference = settled(flat, "rows") + settled(flat, "bitlines")
-    return 100.0 * (1.0 - drawn / reference), drawn, reference, rows, settled(dormant, "vddl")
+    return 100.0 * (1.0 - drawn / reference), drawn, reference, rows, from_vddl
 
 
 def main():

@@ -6,31 +6,66 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hagstone import macro, ngspice  # noqa: E402
-from hagstone.measure import crossing, worst  # noqa: E402
+from hagstone.measure import crossing, value_at, worst  # noqa: E402
 
 ROW = 7
 OTHER = 8
 WORD = 0x5555
 IDLE = 1
+RELTOL = 1e-4
+TAIL = 20e-9
 
 
-def access_time(environment, code):
-    """Clock edge to the last DOUT bit at half swing, reading ROW after OTHER."""
+def stored():
+    """The word in ROW and its complement in every other row."""
     initial = {}
     for row in range(macro.ROWS):
         for column in range(macro.COLUMNS):
             bit = (WORD >> column) & 1
             initial[(row, column)] = bit if row == ROW else 1 - bit
+    return initial
+
+
+def cell_nodes():
+    nodes = []
+    for row in range(macro.ROWS):
+        for column in range(macro.COLUMNS):
+            for side in ("q", "qb"):
+                nodes.append((f"xrow{row}.{side}{column}", f"v(xmacro.xrow{row}.xcell{column}.{side})"))
+    return nodes
+
+
+def lost_cells(table, initial, instant):
+    """Cells whose data at instant differs from what was preset."""
+    time = table["time"]
+    lost = []
+    for (row, column), bit in sorted(initial.items()):
+        q = value_at(time, table[f"xrow{row}.q{column}"], instant)
+        qb = value_at(time, table[f"xrow{row}.qb{column}"], instant)
+        if (q > qb) != bool(bit):
+            lost.append((row, column))
+    return lost
+
+
+def access_time(environment, code):
+    """Clock edge to the last DOUT bit at half swing, reading ROW after OTHER."""
+    initial = stored()
     cycles = [dict(cen=1, we=0, canary=0, a=0, din=0)] * IDLE
-    cycles += [dict(cen=0, we=0, canary=0, a=OTHER, din=0), dict(cen=0, we=0, canary=0, a=ROW, din=0),
-               dict(cen=1, we=0, canary=0, a=0, din=0)]
+    cycles += [dict(cen=0, we=0, canary=0, a=OTHER, din=0), dict(cen=0, we=0, canary=0, a=ROW, din=0)]
+    edge = macro.rise_time(IDLE + 1)
     folder = environment.folder / f"code{code}"
-    text = macro.deck(environment, code, cycles, f"read access at code {code}", initial=initial)
+    text = macro.deck(environment, code, cycles, f"read access at code {code}", initial=initial,
+                      extra_nodes=cell_nodes(), reltol=RELTOL, stop=edge + TAIL)
     ngspice.run(text, "read", folder)
-    table = macro.waves(folder)
+    table = macro.waves(folder, cell_nodes())
+
+    lost = lost_cells(table, initial, macro.START - 10e-9)
+    if lost:
+        raise ngspice.SimulationError(f"code {code}: {len(lost)} preset cells lost their data, "
+                                      f"first at row {lost[0][0]}, column {lost[0][1]}")
+
     time = table["time"]
     half = environment.vdd / 2
-    edge = macro.rise_time(IDLE + 1)
     clock = crossing(time, table["clk"], half, "rise", after=edge - 5e-9)
     arrivals = {}
     for column in range(macro.COLUMNS):

@@ -1,26 +1,32 @@
-row_edges: one row with its decoder drive and the generator, code 15 and code 0
+row_edges: an ordinary row and the canary row with their decoder drive and the generator, codes 15 and 0
 .include cells/sram_row.spice
+.include cells/canary_row.spice
 .param code=15
-.param tsel=20n
+.option klu reltol=1e-4
 Vvddh vddh 0 {vdd}
 Vvref vref_source 0 1.2
 Rvref vref_source vref 1k
 
-* code bits
-Vcode0 code0 0 {vdd*(code-2*floor(code/2))}
-Vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vcode3 code3 0 {vdd*floor(code/8)}
+* code bits through 1 kOhm
+Vcode0 code0_source 0 {vdd*(code-2*floor(code/2))}
+Vcode1 code1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vcode2 code2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vcode3 code3_source 0 {vdd*floor(code/8)}
+Rcode0 code0_source code0 1k
+Rcode1 code1_source code1 1k
+Rcode2 code2_source code2 1k
+Rcode3 code3_source code3 1k
 Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen
 
-* decoder drive, row 5 selected for 20 ns
-Vwindow window_in 0 pulse({vdd} 0 {tsel} 100p 100p 20n 100n)
+* access windows: row 5 from 20 to 40 ns, the canary row from 70 to 90 ns
+Vwindow window_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 70n {vdd} 70.1n 0 90n 0 90.1n {vdd})
 Xwindow window_in 0 0 vddh vddh en sky130_fd_sc_hd__inv_2
+Vcanary canary_in 0 pwl(0 {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd})
+Xcanary_select canary_in 0 0 vddh vddh canary_select sky130_fd_sc_hd__inv_2
 Raddress0 vddh a0 10k
 Raddress1 0 a1 10k
 Raddress2 vddh a2 10k
 Raddress3 0 a3 10k
-Rcanary 0 canary_select 10k
 Xdecoder a0 a1 a2 a3 canary_select en dec_b0 dec_b1 dec_b2 dec_b3 dec_b4 dec_b5 dec_b6 dec_b7 dec_b8 dec_b9 dec_b10 dec_b11 dec_b12 dec_b13 dec_b14 dec_b15 dec_bc vddh 0 decoder
 Cdec0 dec_b0 0 5f
 Cdec1 dec_b1 0 5f
@@ -37,14 +43,17 @@ Cdec12 dec_b12 0 5f
 Cdec13 dec_b13 0 5f
 Cdec14 dec_b14 0 5f
 Cdec15 dec_b15 0 5f
-Cdecc dec_bc 0 5f
 
-* the row under test, its bitlines precharged before and after the access
+* the rows under test on shared bitlines, calibration finished
 Xrow dec_b5 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl 0 sram_row
-Vprecharge precharge_in 0 pulse(0 {vdd} {tsel-1n} 100p 100p 24n 100n)
-Xprecharge_driver precharge_in 0 0 vddh vddh pre_b sky130_fd_sc_hd__inv_4
+Xcanary dec_bc cal bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl 0 canary_row
+Rcal 0 cal 10k
 Rwla vddh wla 100k
 Cwla wla 0 15f
+
+* precharge off from just before each window until the wordline is off
+Vprecharge precharge_in 0 pwl(0 {vdd} 19.5n {vdd} 19.6n 0 45n 0 45.1n {vdd} 69.5n {vdd} 69.6n 0 95n 0 95.1n {vdd})
+Xprecharge_driver precharge_in 0 0 vddh vddh pre_b sky130_fd_sc_hd__inv_4
 Xprecharge0 bl0 blb0 pre_b vddh precharge
 Cbl0 bl0 0 60f
 Cblb0 blb0 0 60f
@@ -93,6 +102,8 @@ Cblb14 blb14 0 60f
 Xprecharge15 bl15 blb15 pre_b vddh precharge
 Cbl15 bl15 0 60f
 Cblb15 blb15 0 60f
+
+* stored data: checkerboard in row 5, ones in the canary row
 .ic v(xrow.xcell0.q)=0.0 v(xrow.xcell0.qb)=0.3
 .ic v(xrow.xcell1.q)=0.3 v(xrow.xcell1.qb)=0.0
 .ic v(xrow.xcell2.q)=0.0 v(xrow.xcell2.qb)=0.3
@@ -109,10 +120,26 @@ Cblb15 blb15 0 60f
 .ic v(xrow.xcell13.q)=0.3 v(xrow.xcell13.qb)=0.0
 .ic v(xrow.xcell14.q)=0.0 v(xrow.xcell14.qb)=0.3
 .ic v(xrow.xcell15.q)=0.3 v(xrow.xcell15.qb)=0.0
+.ic v(xcanary.xcell0.q)=0.3 v(xcanary.xcell0.qb)=0.0
+.ic v(xcanary.xcell1.q)=0.3 v(xcanary.xcell1.qb)=0.0
+.ic v(xcanary.xcell2.q)=0.3 v(xcanary.xcell2.qb)=0.0
+.ic v(xcanary.xcell3.q)=0.3 v(xcanary.xcell3.qb)=0.0
+.ic v(xcanary.xcell4.q)=0.3 v(xcanary.xcell4.qb)=0.0
+.ic v(xcanary.xcell5.q)=0.3 v(xcanary.xcell5.qb)=0.0
+.ic v(xcanary.xcell6.q)=0.3 v(xcanary.xcell6.qb)=0.0
+.ic v(xcanary.xcell7.q)=0.3 v(xcanary.xcell7.qb)=0.0
+.ic v(xcanary.xcell8.q)=0.3 v(xcanary.xcell8.qb)=0.0
+.ic v(xcanary.xcell9.q)=0.3 v(xcanary.xcell9.qb)=0.0
+.ic v(xcanary.xcell10.q)=0.3 v(xcanary.xcell10.qb)=0.0
+.ic v(xcanary.xcell11.q)=0.3 v(xcanary.xcell11.qb)=0.0
+.ic v(xcanary.xcell12.q)=0.3 v(xcanary.xcell12.qb)=0.0
+.ic v(xcanary.xcell13.q)=0.3 v(xcanary.xcell13.qb)=0.0
+.ic v(xcanary.xcell14.q)=0.3 v(xcanary.xcell14.qb)=0.0
+.ic v(xcanary.xcell15.q)=0.3 v(xcanary.xcell15.qb)=0.0
 
-.tran 20p 60n
+.save v(vddh) v(xrow.wl) v(xrow.vcell) v(xrow.vwf) v(xcanary.wl) v(xcanary.vcell) v(xcanary.vwf)
+.tran 20p 130n 0 1n
 .control
-set wr_singlescale
 let worst_lead = -10
 let worst_gap = -10
 let least_wl = 10
@@ -124,34 +151,42 @@ foreach code 15 0
   run
   let supply = mean(v(vddh))
   let release_level = 0.05 * supply
-  let lead = v(xrow.wl) - v(xrow.vcell)
-  meas tran lead_max max lead from=15n to=60n
-  meas tran wl_top max v(xrow.wl) from=20n to=45n
-  meas tran vcell_top max v(xrow.vcell) from=20n to=45n
-  meas tran vcell_low avg v(xrow.vcell) from=14n to=19n
-  meas tran vwf_dormant max v(xrow.vwf) from=10n to=19n
-  meas tran vwf_after max v(xrow.vwf) from=55n to=60n
-  meas tran t_release when v(xrow.wl)=$&release_level rise=1
-  meas tran vcell_release find v(xrow.vcell) at=t_release
-  let gap = supply - vcell_release
-  echo "code $code: lead $&lead_max V, gap $&gap V, wordline top $&wl_top V, VCELL top $&vcell_top V"
-  if lead_max > worst_lead
-    let worst_lead = lead_max
-  end
-  if gap > worst_gap
-    let worst_gap = gap
-  end
-  if wl_top < least_wl
-    let least_wl = wl_top
-  end
-  if vcell_top < least_vcell
-    let least_vcell = vcell_top
-  end
-  if vwf_dormant > worst_vwf
-    let worst_vwf = vwf_dormant
-  end
-  if vwf_after > worst_vwf
-    let worst_vwf = vwf_after
+  let open = 20e-9
+  let other = 70e-9
+  foreach row xrow xcanary
+    let lead = v({$row}.wl) - v({$row}.vcell)
+    let close = open + 20e-9
+    let dormant_end = open - 1e-9
+    meas tran lead_max max lead from=15e-9 to=130e-9
+    meas tran wl_top max v({$row}.wl) from=$&open to=$&close
+    meas tran vcell_top max v({$row}.vcell) from=$&open to=$&close
+    meas tran vwf_before max v({$row}.vwf) from=10e-9 to=$&dormant_end
+    meas tran t_release when v({$row}.wl)=$&release_level rise=1 from=$&open
+    meas tran vcell_release find v({$row}.vcell) at=t_release
+    let gap = supply - vcell_release
+    let dormant_start = close + 20e-9
+    let dormant_stop = dormant_start + 9e-9
+    meas tran vwf_after max v({$row}.vwf) from=$&dormant_start to=$&dormant_stop
+    echo "code $code $row: lead $&lead_max V, gap $&gap V, wordline top $&wl_top V, VCELL top $&vcell_top V, VWF dormant $&vwf_before and $&vwf_after V"
+    if lead_max > worst_lead
+      let worst_lead = lead_max
+    end
+    if gap > worst_gap
+      let worst_gap = gap
+    end
+    if wl_top < least_wl
+      let least_wl = wl_top
+    end
+    if vcell_top < least_vcell
+      let least_vcell = vcell_top
+    end
+    if vwf_before > worst_vwf
+      let worst_vwf = vwf_before
+    end
+    if vwf_after > worst_vwf
+      let worst_vwf = vwf_after
+    end
+    let open = other
   end
 end
 let wl_lead_mv = worst_lead * 1000

@@ -2,7 +2,7 @@
 import numpy as np
 
 from . import calibration, stimulus
-from .measure import average
+from .measure import MeasureError, average, value_at
 from .table import read_table
 
 ROWS = 16
@@ -13,7 +13,9 @@ START = 300e-9
 LEAD = 50e-9
 SAMPLE = 90e-9
 DOUT_FF = 15
-MAX_STEP = 5e-9
+MAX_STEP = 20e-9
+LOW_SHARE = 0.2
+HIGH_SHARE = 0.8
 
 
 def ports():
@@ -27,17 +29,26 @@ def row_names():
     return [f"xrow{r}" for r in range(ROWS)] + ["xcanary"]
 
 
-def deck(environment, code, cycles, title, initial=None, extra_nodes=(), gmin=None):
+def deck(environment, code, cycles, title, initial=None, extra_nodes=(), gmin=None,
+         reltol=None, bypass=False, stop=None):
     """Deck of the macro at a VDDL code running cycles, a list of input dicts.
 
     Each dict has cen, we, canary, a and din for one clock cycle. initial maps
-    (row, column) to the bit a cell holds at the start. Without it no cell is
-    preset, and every cell starts balanced until its row is written.
+    (row, column) to the bit a cell holds at the start.
+    Without it no cell is preset, and every cell starts balanced until its row
+    is written. stop ends the run early, in seconds.
     """
     vdd = environment.vdd
     count = len(cycles)
-    stop = START + count * PERIOD
-    lines = [f"{title}\n", environment.includes("sram_macro.spice"), ".option klu\n"]
+    if stop is None:
+        stop = START + count * PERIOD
+    options = ["klu"]
+    if reltol is not None:
+        options.append(f"reltol={reltol:g}")
+    if bypass:
+        options.append("bypass=1")
+    lines = [f"{title}\n", environment.includes("sram_macro.spice"),
+             f".option {' '.join(options)}\n"]
     if gmin is not None:
         lines.append(f".option gmin={gmin:g} abstol={gmin:g}\n")
     lines.append(f"Vvddh vddh 0 {vdd}\n")
@@ -72,18 +83,20 @@ def deck(environment, code, cycles, title, initial=None, extra_nodes=(), gmin=No
         lines.append(f"Cdout{bit} dout{bit} 0 {DOUT_FF}f\n")
 
     if initial:
-        # Every .ic makes each operating-point iteration far slower in ngspice,
-        # so only benches that need stored data preset it.
-        lines.append("\n* stored data; a symmetric cell is metastable at DC\n")
+        # A symmetric cell is metastable at DC, and a .nodeset let every cell
+        # fall back to it. Each .ic slows every operating-point iteration, so
+        # only q is held; the caller checks the data after the operating point.
+        lines.append("\n* stored data\n")
         low = calibration.code_volts(code)
         for (r, c), bit in sorted(initial.items()):
             row = "xcanary" if r == ROWS else f"xrow{r}"
-            lines.append(f".ic v(xmacro.{row}.xcell{c}.q)={low * bit:.3f} "
-                         f"v(xmacro.{row}.xcell{c}.qb)={low * (1 - bit):.3f}\n")
+            lines.append(f".ic v(xmacro.{row}.xcell{c}.q)={low * bit:.3f}\n")
 
+    vectors = " ".join(node for _, node in nodes(extra_nodes))
+    lines.append(f"\n.save {vectors}\n")
     lines.append(f".tran 50p {stop:.6g} 0 {MAX_STEP:g}\n")
     lines.append(".control\nrun\n")
-    lines.append(f"wrdata waves.txt {' '.join(node for _, node in nodes(extra_nodes))}\n")
+    lines.append(f"wrdata waves.txt {vectors}\n")
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
@@ -108,13 +121,21 @@ def rise_time(cycle):
 
 
 def word_at(table, instant, vdd):
-    """DOUT as a word at an instant."""
+    """DOUT at an instant as (word, undecided).
+
+    A bit is one above 80% of VDDH and zero below 20%. A bit between the two
+    levels sets its place in undecided and reads as zero in word.
+    """
     time = table["time"]
     word = 0
+    undecided = 0
     for c in range(COLUMNS):
-        if np.interp(instant, time, table[f"dout{c}"]) > vdd / 2:
+        level = value_at(time, table[f"dout{c}"], instant)
+        if level >= HIGH_SHARE * vdd:
             word |= 1 << c
-    return word
+        elif level > LOW_SHARE * vdd:
+            undecided |= 1 << c
+    return word, undecided
 
 
 def wordline_lead(table, after):
@@ -126,6 +147,16 @@ def wordline_lead(table, after):
         difference = table[f"{row}.wl"][mask] - table[f"{row}.vcell"][mask]
         lead[row] = float(np.max(difference))
     return lead
+
+
+def excursion(table, row, after, before):
+    """Far-end VCELL of a row less VDDL, its value furthest from zero, in volts."""
+    time = table["time"]
+    mask = (time >= after) & (time <= before)
+    if not np.any(mask):
+        raise MeasureError("empty window")
+    difference = table[f"{row}.vcell"][mask] - table["vddl"][mask]
+    return float(difference[np.argmax(np.abs(difference))])
 
 
 def vddl_deviation(table, reference_before, after, before):

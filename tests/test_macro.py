@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from hagstone import macro
+from hagstone.measure import MeasureError
+from hagstone.table import TableError
+
+VDD = 1.8
+
+
+def dout_table(levels):
+    """DOUT held at levels[c] volts on column c, sampled at 0 and 10 ns."""
+    table = {"time": np.array([0.0, 10e-9])}
+    for column in range(macro.COLUMNS):
+        table[f"dout{column}"] = np.full(2, levels[column])
+    return table
+
+
+def test_word_known_answer():
+    levels = [VDD if (0xA5C3 >> c) & 1 else 0.0 for c in range(macro.COLUMNS)]
+    assert macro.word_at(dout_table(levels), 5e-9, VDD) == (0xA5C3, 0)
+
+
+def test_mid_rail_bit_is_undecided():
+    levels = [VDD] * macro.COLUMNS
+    levels[3] = 0.55 * VDD
+    levels[9] = 0.25 * VDD
+    word, undecided = macro.word_at(dout_table(levels), 5e-9, VDD)
+    assert undecided == (1 << 3) | (1 << 9)
+    assert word == 0xFFFF & ~undecided
+
+
+def test_levels_sit_at_20_and_80_percent():
+    levels = [0.79 * VDD] * 8 + [0.21 * VDD] * 8
+    assert macro.word_at(dout_table(levels), 5e-9, VDD) == (0, 0xFFFF)
+    levels = [0.81 * VDD] * 8 + [0.19 * VDD] * 8
+    assert macro.word_at(dout_table(levels), 5e-9, VDD) == (0x00FF, 0)
+
+
+def test_word_outside_waveform_fails():
+    with pytest.raises(MeasureError):
+        macro.word_at(dout_table([0.0] * macro.COLUMNS), 20e-9, VDD)
+
+
+def excursion_table(low, high):
+    # VCELL dips by low at 2 ns and rises by high at 4 ns against a flat VDDL
+    time = np.array([0, 1, 2, 3, 4, 5, 6]) * 1e-9
+    vddl = np.full(time.shape, 0.5)
+    vcell = vddl + np.array([0, 0, -low, 0, high, 0, 0])
+    return {"time": time, "vddl": vddl, "xcanary.vcell": vcell}
+
+
+def test_excursion_picks_the_larger_in_both_orders():
+    assert macro.excursion(excursion_table(0.03, 0.08), "xcanary", 0, 6e-9) == pytest.approx(0.08)
+    assert macro.excursion(excursion_table(0.08, 0.03), "xcanary", 0, 6e-9) == pytest.approx(-0.08)
+
+
+def test_excursion_window():
+    assert macro.excursion(excursion_table(0.08, 0.03), "xcanary", 3e-9, 6e-9) == pytest.approx(0.03)
+    with pytest.raises(MeasureError):
+        macro.excursion(excursion_table(0.08, 0.03), "xcanary", 7e-9, 8e-9)
+
+
+def test_wordline_lead_picks_worst_row_in_both_orders():
+    time = np.array([0, 1, 2]) * 1e-9
+    table = {"time": time}
+    for row in macro.row_names():
+        table[f"{row}.wl"] = np.zeros(3)
+        table[f"{row}.vcell"] = np.zeros(3)
+    table["xrow3.wl"] = np.array([0, 0.02, 0])
+    table["xcanary.wl"] = np.array([0, 0.05, 0])
+    leads = macro.wordline_lead(table, 0)
+    assert max(leads, key=leads.get) == "xcanary"
+    table["xrow3.wl"] = np.array([0, 0.07, 0])
+    leads = macro.wordline_lead(table, 0)
+    assert max(leads, key=leads.get) == "xrow3"
+    assert leads["xrow3"] == pytest.approx(0.07)
+
+
+def test_deck_saves_only_what_it_writes(monkeypatch):
+    class Environment:
+        vdd = VDD
+
+        def includes(self, *cells):
+            return "* includes\n"
+
+    cycles = [dict(cen=1, we=0, canary=0, a=0, din=0)] * 2
+    text = macro.deck(Environment(), 0, cycles, "deck", reltol=1e-4, bypass=True)
+    saved = next(line for line in text.splitlines() if line.startswith(".save"))
+    written = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    assert saved.split()[1:] == written.split()[2:]
+    assert "reltol=0.0001" in text and "bypass=1" in text
+
+
+def test_garbled_waves_fail(cases, tmp_path):
+    (tmp_path / "waves.txt").write_text("0 1 0 x\n")
+    with pytest.raises(TableError):
+        macro.waves(tmp_path)
