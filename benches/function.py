@@ -11,11 +11,9 @@ from hagstone.measure import worst  # noqa: E402
 IDLE = 2
 SETTLED_RELTOL = 1e-4
 
-# Accesses repeated at the tight tolerance: a checkerboard pair, then the
-# all-ones and all-zeros words, which kick the dormant rows hardest.
-SETTLED_ACCESSES = [(True, 2, pattern.checkerboard(2)), (False, 2, pattern.checkerboard(2)),
-                    (True, 0, pattern.ALL_ONES), (True, 1, pattern.ALL_ZEROS),
-                    (False, 0, pattern.ALL_ONES), (False, 1, pattern.ALL_ZEROS)]
+# The pattern's last four accesses, repeated at the tight tolerance. The
+# all-ones and all-zeros words kick the dormant rows hardest.
+SETTLED_ACCESSES = pattern.accesses()[-4:]
 
 
 def cycles_of(accesses):
@@ -48,9 +46,10 @@ def run(environment, code, accesses, name, **options):
     start = macro.rise_time(IDLE)
     stop = macro.rise_time(len(cycles))
     leads = macro.wordline_lead(table, start - 10e-9)
+    tail = macro.wordline_lead(table, macro.rise_time(len(cycles) - len(SETTLED_ACCESSES)) - 10e-9)
     excursion = macro.excursion(table, "xcanary", start, stop)
     deviation = macro.vddl_deviation(table, start, start, stop)
-    return bits, first, leads, excursion, deviation
+    return bits, first, leads, tail, excursion, deviation
 
 
 def main():
@@ -59,9 +58,9 @@ def main():
     code = found["locked_code"]
 
     accesses = pattern.accesses()
-    bits, first, leads, excursion, (reference, mean, peak) = run(
+    bits, first, leads, tail, excursion, (reference, mean, peak) = run(
         environment, code, accesses, "pattern", bypass=True)
-    settled_bits, settled_first, settled_leads, settled_excursion, _ = run(
+    settled_bits, settled_first, settled_leads, _, settled_excursion, _ = run(
         environment, code, SETTLED_ACCESSES, "settled", reltol=SETTLED_RELTOL)
 
     row, lead = worst(leads, "max")
@@ -86,6 +85,7 @@ def main():
               f"expected {expected:04x}, read {word:04x}, between levels {undecided:04x}")
     print(f"wl_lead_pattern_mv = {lead * 1e3:.3f}")
     print(f"wl_lead_pattern_row = {macro.row_names().index(row)}")
+    print(f"wl_lead_pattern_last_mv = {worst(tail, 'max')[1] * 1e3:.3f}")
     print(f"wl_lead_settled_mv = {settled_lead * 1e3:.3f}")
     print(f"wl_lead_settled_row = {macro.row_names().index(settled_row)}")
     print(f"wl_lead_mv = {worst_lead * 1e3:.3f}")
