@@ -64,8 +64,9 @@ def main():
         environment, code, SETTLED_ACCESSES, "settled", reltol=SETTLED_RELTOL)
 
     row, lead = worst(leads, "max")
+    _, lead_same = worst(tail, "max")
     settled_row, settled_lead = worst(settled_leads, "max")
-    worst_lead = max(lead, settled_lead)
+    worst_lead, shift = macro.settled_lead(lead, lead_same, settled_lead)
     worst_excursion = max(excursion, settled_excursion, key=abs)
     reads_total = sum(1 for write, _, _ in accesses if not write) * pattern.COLUMNS
     settled_total = sum(1 for write, _, _ in SETTLED_ACCESSES if not write) * pattern.COLUMNS
@@ -85,9 +86,10 @@ def main():
               f"expected {expected:04x}, read {word:04x}, between levels {undecided:04x}")
     print(f"wl_lead_pattern_mv = {lead * 1e3:.3f}")
     print(f"wl_lead_pattern_row = {macro.row_names().index(row)}")
-    print(f"wl_lead_pattern_last_mv = {worst(tail, 'max')[1] * 1e3:.3f}")
+    print(f"wl_lead_pattern_last_mv = {lead_same * 1e3:.3f}")
     print(f"wl_lead_settled_mv = {settled_lead * 1e3:.3f}")
     print(f"wl_lead_settled_row = {macro.row_names().index(settled_row)}")
+    print(f"wl_lead_tolerance_shift_mv = {shift * 1e3:.3f}")
     print(f"wl_lead_mv = {worst_lead * 1e3:.3f}")
     print(f"canary_vcell_excursion_mv = {worst_excursion * 1e3:.3f}")
     print(f"vddl_idle_v = {reference:.4f}")

@@ -16,9 +16,11 @@ GMIN = 1e-17
 SETTLE = 2e-6
 AGREEMENT = 0.01
 
-
-def bitlines():
-    return " ".join(f"bl{c} blb{c}" for c in range(COLUMNS))
+# The rows carry no mismatch, so the array is simulated as one even row, one
+# odd row and the canary row, each on its own bitlines, and the ordinary rows'
+# currents are scaled by ROWS / 2. This keeps the .ic lines to 48.
+GROUPS = {"even": 0, "odd": 1, "canary": ROWS}
+WEIGHTS = {"even": ROWS // 2, "odd": ROWS // 2, "canary": 1}
 
 
 def stored_bit(row, column):
@@ -26,33 +28,64 @@ def stored_bit(row, column):
     return 1 if row == ROWS else (row + column) % 2
 
 
-def precharge():
-    lines = "Vbitlines vddh vddh_bitlines 0\nRprecharge 0 pre_b 10k\n"
+def bitlines(group):
+    return " ".join(f"bl{c}_{group} blb{c}_{group}" for c in range(COLUMNS))
+
+
+def supplies(group, dormant):
+    """Zero-volt sources that measure what a group draws, and its precharge."""
+    lines = f"Varray_{group} vddh vddh_{group} 0\nVbitlines_{group} vddh vddh_bitlines_{group} 0\n"
+    if dormant:
+        lines += f"Vvddl_{group} vddl vddl_{group} 0\n"
     for c in range(COLUMNS):
-        lines += f"Xprecharge{c} bl{c} blb{c} pre_b vddh_bitlines precharge\n"
+        lines += f"Xprecharge{c}_{group} bl{c}_{group} blb{c}_{group} pre_b vddh_bitlines_{group} precharge\n"
     return lines
 
 
-def cell_name(row, column, dormant):
+def cell_name(group, column, dormant):
     if dormant:
-        return f"xcanary.xcell{column}" if row == ROWS else f"xrow{row}.xcell{column}"
-    return f"xcell{row}_{column}"
+        return f"x{group}.xcell{column}"
+    return f"xcell_{group}_{column}"
 
 
 def cell_vectors(dormant):
-    return [f"v({cell_name(r, c, dormant)}.{side})"
-            for r in range(ROWS + 1) for c in range(COLUMNS) for side in ("q", "qb")]
+    return [f"v({cell_name(g, c, dormant)}.{side})"
+            for g in GROUPS for c in range(COLUMNS) for side in ("q", "qb")]
 
 
-def nodesets(high, dormant):
-    # A .nodeset only guides the operating point; an .ic on every cell kept it
-    # from converging at this gmin. lost_cells checks the data afterwards.
+def cell_names():
+    return [f"{side}_{g}_{c}" for g in GROUPS for c in range(COLUMNS) for side in ("q", "qb")]
+
+
+HEADER = "xfront.xmhdr.msky130_fd_pr__pfet_01v8_hvt"
+TERMINALS = ("id", "ibd", "ibs")
+
+
+def kinds(dormant):
+    return ("array", "bitlines", "vddl") if dormant else ("array", "bitlines")
+
+
+def current_vectors(dormant):
+    vectors = [f"i(v{kind}_{g})" for g in GROUPS for kind in kinds(dormant)]
+    if dormant:
+        vectors += [f"@m.x{g}.{HEADER}[{terminal}]" for g in GROUPS for terminal in TERMINALS]
+    return vectors
+
+
+def current_names(dormant):
+    names = [f"{kind}_{g}" for g in GROUPS for kind in kinds(dormant)]
+    if dormant:
+        names += [f"header_{terminal}_{g}" for g in GROUPS for terminal in TERMINALS]
+    return names
+
+
+def initial(high, dormant):
+    # A .nodeset let every dormant cell fall to its metastable point, so q is
+    # held with an .ic and lost_cells checks the data after the run.
     lines = []
-    for r in range(ROWS + 1):
+    for g, row in GROUPS.items():
         for c in range(COLUMNS):
-            bit = stored_bit(r, c)
-            name = cell_name(r, c, dormant)
-            lines.append(f".nodeset v({name}.q)={high * bit:.3f} v({name}.qb)={high * (1 - bit):.3f}\n")
+            lines.append(f".ic v({cell_name(g, c, dormant)}.q)={high * stored_bit(row, c):.3f}\n")
     return "".join(lines)
 
 
@@ -63,56 +96,52 @@ def ending(currents, dormant, name):
 
 
 def dormant_deck(environment, code, gmin):
-    text = ["dormant array at the locked VDDL\n", environment.includes(),
+    text = ["dormant rows at the locked VDDL\n", environment.includes(),
             f".option klu gmin={gmin:g} abstol={gmin:g}\n",
             f"Vvddh vddh 0 {environment.vdd}\n",
-            "Varray vddh vddh_array 0\n",
             "Vvref vref_source 0 1.2\nRvref vref_source vref 1k\n"]
     for bit in range(4):
         rail = "vddh" if (code >> bit) & 1 else "0"
         text.append(f"Rcode{bit} {rail} code{bit} 10k\n")
-    text.append("Xgenerator vref code0 code1 code2 code3 vddl_out vddh 0 vddl_gen\n")
-    text.append("Vvddl vddl_out vddl 0\n")
-    text.append("Rdeselect vddh dec_b 10k\n")
-    for r in range(ROWS):
-        text.append(f"Xrow{r} dec_b {bitlines()} wla vddh_array vddl 0 sram_row\n")
-    text.append("\n* calibration finished, canary aid off\n")
-    text.append(f"Xcanary dec_b cal {bitlines()} wla vddh_array vddl 0 canary_row\n")
-    text.append("Rwla vddh wla 100k\nRcal 0 cal 10k\n")
-    text.append(precharge())
-    text.append(nodesets(calibration.code_volts(code), True))
-    text.append(ending(["i(varray)", "i(vbitlines)", "i(vvddl)", "v(vddl)"], True, "dormant"))
+    text.append("Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen\n")
+    text.append("Rdeselect vddh dec_b 10k\nRprecharge 0 pre_b 10k\nRwla vddh wla 100k\n")
+    for g in ("even", "odd"):
+        text.append(f"\n* {g} row\n")
+        text.append(f"X{g} dec_b {bitlines(g)} wla vddh_{g} vddl_{g} 0 sram_row\n")
+        text.append(supplies(g, True))
+    text.append("\n* canary row, calibration finished\n")
+    text.append(f"Xcanary dec_b cal {bitlines('canary')} wla vddh_canary vddl_canary 0 canary_row\n")
+    text.append("Rcal 0 cal 10k\n")
+    text.append(supplies("canary", True))
+    text.append(initial(calibration.code_volts(code), True))
+    text.append(ending(current_vectors(True) + ["v(vddl)"], True, "dormant"))
     return "".join(text)
 
 
 def flat_deck(environment, gmin):
     vdd = environment.vdd
-    text = ["flat array with every cell supply at VDDH\n", environment.includes(),
+    text = ["flat rows with every cell supply at VDDH\n", environment.includes(),
             f".option klu gmin={gmin:g} abstol={gmin:g}\n",
-            f"Vvddh vddh 0 {vdd}\n",
-            "Varray vddh vddh_array 0\n"]
-    for r in range(ROWS + 1):
-        cell = "canary_cell" if r == ROWS else "bitcell"
+            f"Vvddh vddh 0 {vdd}\n", "Rprecharge 0 pre_b 10k\n"]
+    for g in GROUPS:
+        cell = "canary_cell" if g == "canary" else "bitcell"
+        text.append(f"\n* {g} row\n")
         for c in range(COLUMNS):
-            text.append(f"Xcell{r}_{c} bl{c} blb{c} 0 vddh_array vddh_array 0 {cell}\n")
-    text.append(precharge())
-    text.append(nodesets(vdd, False))
-    text.append(ending(["i(varray)", "i(vbitlines)"], False, "flat"))
+            text.append(f"X{cell_name(g, c, False)[1:]} bl{c}_{g} blb{c}_{g} 0 vddh_{g} vddh_{g} 0 {cell}\n")
+        text.append(supplies(g, False))
+    text.append(initial(vdd, False))
+    text.append(ending(current_vectors(False), False, "flat"))
     return "".join(text)
-
-
-def cell_names():
-    return [f"{side}{r}_{c}" for r in range(ROWS + 1) for c in range(COLUMNS) for side in ("q", "qb")]
 
 
 def lost_cells(table):
     """(row, column) of every cell that does not hold its stored bit at the end of the run."""
     lost = []
-    for r in range(ROWS + 1):
+    for g, row in GROUPS.items():
         for c in range(COLUMNS):
-            holds_one = table[f"q{r}_{c}"][-1] > table[f"qb{r}_{c}"][-1]
-            if holds_one != bool(stored_bit(r, c)):
-                lost.append((r, c))
+            holds_one = table[f"q_{g}_{c}"][-1] > table[f"qb_{g}_{c}"][-1]
+            if holds_one != bool(stored_bit(row, c)):
+                lost.append((row, c))
     return lost
 
 
@@ -132,35 +161,48 @@ def checked(folder, name, currents):
     return table
 
 
+def array_total(table, kind):
+    return sum(WEIGHTS[g] * settled(table, f"{kind}_{g}") for g in GROUPS)
+
+
 def cut(environment, code, gmin, folder):
     """Leakage cut in percent, with the currents behind it."""
     ngspice.run(dormant_deck(environment, code, gmin), "dormant", folder)
     ngspice.run(flat_deck(environment, gmin), "flat", folder)
-    dormant = checked(folder, "dormant", ["rows", "bitlines", "vddl", "vddl_volts"])
-    flat = checked(folder, "flat", ["rows", "bitlines"])
-    rows = settled(dormant, "rows")
-    from_vddh = rows + settled(dormant, "bitlines")
+    dormant = checked(folder, "dormant", current_names(True) + ["vddl_volts"])
+    flat = checked(folder, "flat", current_names(False))
 
-    # Current that the rows push into VDDL came from VDDH and is counted there.
-    # Current that they draw from VDDL is added.
-    from_vddl = settled(dormant, "vddl")
-    drawn = from_vddh + max(from_vddl, 0.0)
-    reference = settled(flat, "rows") + settled(flat, "bitlines")
-    return 100.0 * (1.0 - drawn / reference), drawn, reference, rows, from_vddl
+    # An off header passes its channel current and its junction currents
+    # from the n-well, all from VDDH into VCELL. The rest of what a row draws
+    # from VDDH is its front and back logic, which is periphery.
+    header = sum(WEIGHTS[g] * abs(settled(dormant, f"header_{terminal}_{g}"))
+                 for g in GROUPS for terminal in TERMINALS)
+    periphery = array_total(dormant, "array") - header
+
+    # Current that the rows push into VDDL came through the headers and is
+    # counted there. Current that they draw from VDDL is added.
+    from_vddl = array_total(dormant, "vddl")
+    drawn = header + array_total(dormant, "bitlines") + max(from_vddl, 0.0)
+    reference = array_total(flat, "array") + array_total(flat, "bitlines")
+    figures = {"header": header, "periphery": periphery, "from_vddl": from_vddl,
+               "bitlines": array_total(dormant, "bitlines"), "drawn": drawn, "reference": reference}
+    return 100.0 * (1.0 - drawn / reference), figures
 
 
 def main():
     environment = ngspice.Environment()
     found = canary.search(environment, environment.folder / "search")
     code = found["locked_code"]
-    figure, drawn, reference, rows, from_vddl = cut(environment, code, GMIN, environment.folder / "gmin")
+    figure, currents = cut(environment, code, GMIN, environment.folder / "gmin")
     check = cut(environment, code, 10 * GMIN, environment.folder / "gmin10")[0]
     for name, value in found.items():
         print(f"{name} = {value:g}")
-    print(f"array_flat_na = {reference * 1e9:.4f}")
-    print(f"array_dormant_na = {drawn * 1e9:.4f}")
-    print(f"header_leakage_na = {rows * 1e9:.4f}")
-    print(f"rows_from_vddl_na = {from_vddl * 1e9:.4f}")
+    print(f"array_flat_na = {currents['reference'] * 1e9:.4f}")
+    print(f"array_dormant_na = {currents['drawn'] * 1e9:.4f}")
+    print(f"header_leakage_na = {currents['header'] * 1e9:.4f}")
+    print(f"bitlines_dormant_na = {currents['bitlines'] * 1e9:.4f}")
+    print(f"rows_from_vddl_na = {currents['from_vddl'] * 1e9:.4f}")
+    print(f"row_periphery_na = {currents['periphery'] * 1e9:.4f}")
     print(f"cut_pct = {figure:.3f}")
     print(f"cut_pct_gmin10 = {check:.3f}")
     if abs(check - figure) > AGREEMENT * abs(figure):

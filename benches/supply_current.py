@@ -21,7 +21,7 @@ def main():
         word = 0x5555 if pair % 2 else 0xAAAA
         cycles += [dict(cen=0, we=1, canary=0, a=row, din=word),
                    dict(cen=0, we=0, canary=0, a=row + 1, din=0)]
-    text = macro.deck(environment, CODE, cycles, "supply current at 10 MHz")
+    text = macro.deck(environment, CODE, cycles, "supply current at 10 MHz", bypass=True)
     ngspice.run(text, "supply", environment.folder)
     table = macro.waves(environment.folder)
 

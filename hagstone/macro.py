@@ -159,6 +159,18 @@ def excursion(table, row, after, before):
     return float(difference[np.argmax(np.abs(difference))])
 
 
+def settled_lead(pattern_worst, pattern_same, settled_same):
+    """Worst lead of a pattern run at a loose tolerance, corrected by a tight rerun.
+
+    The rerun repeats some of the pattern's accesses. Its lead less the
+    pattern's lead over the same accesses is the shift that the tolerance
+    causes, and it is added to the pattern's worst when it raises it. The
+    result is never below the rerun's own lead.
+    """
+    shift = max(settled_same - pattern_same, 0.0)
+    return max(settled_same, pattern_worst + shift), shift
+
+
 def vddl_deviation(table, reference_before, after, before):
     """Mean and peak of VDDL less its idle value, time-weighted, in volts."""
     time = table["time"]

@@ -96,3 +96,17 @@ def test_garbled_waves_fail(cases, tmp_path):
     (tmp_path / "waves.txt").write_text("0 1 0 x\n")
     with pytest.raises(TableError):
         macro.waves(tmp_path)
+
+
+def test_settled_lead_adds_the_tolerance_shift():
+    lead, shift = macro.settled_lead(0.020, 0.014, 0.030)
+    assert shift == pytest.approx(0.016)
+    assert lead == pytest.approx(0.036)
+
+
+def test_settled_lead_keeps_the_rerun_when_it_is_worse():
+    lead, shift = macro.settled_lead(0.490, 0.490, 0.552)
+    assert lead == pytest.approx(0.552)
+    lead, shift = macro.settled_lead(0.020, 0.025, 0.021)
+    assert shift == 0.0
+    assert lead == pytest.approx(0.021)
