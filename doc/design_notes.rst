@@ -166,30 +166,152 @@ Hold bench too slow
    covered by the transient searches of the function, leakage and calibration
    benches.
 
+Benches of the macro and the row
+--------------------------------
+
+Precharge on during the row_edges access
+   The row_edges precharge pulse was inverted once too often, so the bitlines
+   were held at VDDH during the access and floated before and after it. The
+   deck now turns precharge off 0.5 ns before each window and back on 5 ns
+   after it closes (the far-end wordline is off within 1 ns of the close at
+   ss). The canary row now shares the bitlines and is selected in a second
+   window, and the deck runs at reltol 1e-4.
+
+Canary row misses the settled-VCELL row (open)
+   With both rows in row_edges, the ordinary row's VDDH less far-end VCELL at
+   the wordline's release is 31 to 48 mV, and the canary row's is 84 to
+   166 mV over the five corners (row_vcell_settled, limit 50 mV). Its lead
+   is 17 to 22 mV, inside the 50 mV row. At ss, code 15, the canary's VWF is
+   still at VDDH 20 ns after its deselect, because the precharge lifts the
+   canary VCELL to 2.02 V through the bitline-fed leaker, and VDDL rises to
+   0.8 V. Both belong to the canary redesign.
+
+Drawn-row bench kept separate
+   signoff/row.toml judges only sram_row, whose extracted netlist has no
+   canary row, so it runs its own deck with one sram_row, one window and the
+   lead alone, at reltol 1e-4.
+
+Preset data lost under .nodeset
+   A .nodeset on every cell of the macro (read_access) and of the dormant
+   rows (leakage) let the cells settle at their metastable point, q = qb =
+   0.174 V at ss code 0 and 0.34 V at ff. The benches now hold only q with an
+   .ic and check every preset cell after the run, failing if any lost its data.
+   The flat array held its data under .nodeset, but uses the same .ic.
+
+Leakage operating point
+   An .ic on q of every cell of the full dormant array at gmin 1e-17 had not
+   converged after 4 CPU minutes. The rows carry no mismatch, so the bench
+   now simulates one even row, one odd row and the canary row, each on its own
+   bitlines and its own zero-volt sources, and scales the ordinary rows by 8.
+   The whole bench, with its search and both gmin runs, takes 1.5 CPU minutes.
+
+Header leakage read from the row supply
+   The row's VDDH pin also feeds its front and back logic, 171 nA a row at ff,
+   which the figure had counted as header leakage. The bench now reads the
+   header's own drain and junction currents (12 pA a row) and counts what the
+   cells draw from VDDL and the bitlines. The periphery is printed apart.
+
+Leakage cut at ff (open)
+   At code 9 the cut is -285.4% at gmin 1e-17 and at 1e-16. The flat array
+   draws 533 nA. The dormant ordinary rows draw 6.9 nA each from VDDL and
+   0.04 nA from their bitlines, a cut of 78% on their own, but the canary
+   row's bitline-fed leakers draw 1936 nA. The figure will move with the
+   canary redesign.
+
+Sense offset with floating bitlines
+   The offset bench drove each bitline through 1 kOhm. The bitlines now
+   float on 15 fF (10 fF of wire plus the drains of 17 access devices at
+   0.28 fF each, from an AC run at tt) with a real precharge and a write
+   driver held off. A current source on the falling side starts 0.85 ns
+   before sense enable, the delay from the far-end wordline to sense enable
+   in a macro read at tt, and runs on through the decision as a cell would.
+   The offset is the split at sense enable, since the amplifier's own
+   capacitance makes it 0.62 of the nominal split. Sigma over 30 samples at
+   tt is 7.9 mV, and 12.7 mV on the nominal split.
+
+Mid-rail DOUT counted as a good bit
+   ``function`` now reads a DOUT bit as one above 80% of VDDH, zero below
+   20%, and wrong in between, and prints the first wrong read with its cycle,
+   row and words. The pattern ends by writing and reading all ones in row 0
+   and all zeros in row 1. The project row function_every_bit holds the wrong
+   bits at zero, since bits_ok counts 544 reads against the 512 of the
+   locked row.
+
+Settled lead of the function pattern
+   The 70-cycle pattern runs at the default reltol with bypass and a 20 ns
+   maximum step. Its last four accesses (the all-ones and all-zeros words)
+   are repeated in a short deck at reltol 1e-4 without bypass. The lead of
+   the repeat less the pattern's lead over the same accesses is the shift
+   that the tolerance causes, and wl_lead_mv is the pattern's worst plus that
+   shift, or the repeat's own lead where it is larger. At tt the ordinary
+   rows' lead on those accesses went from 13.8 to 30.1 mV, and the pattern's
+   worst ordinary row read 20.3 mV, so their settled lead is about 36.6 mV.
+
+Canary VCELL kicked by the bitlines (open)
+   At tt, code 10, the dormant canary VCELL moves 823 mV from VDDL during
+   the checkerboard and walking-one writes and 1474 mV during the all-ones
+   write. Its far-end wordline leads VCELL by 490 mV in the pattern and by
+   552 mV at reltol 1e-4, against 50 mV (function_wl_lead). VDDL sits 9.5 mV
+   above its idle value on average with a peak of -99.5 mV. All 544 bits read
+   right. This is the canary's bitline coupling and moves with its redesign.
+
 CPU time of the benches
 -----------------------
 
-Each is one corner on this machine, one thread, from ``signoff sim``.
+Each is one corner, one thread, user plus system time of ``signoff sim``
+under ``/usr/bin/time -v``. The CI column counts every corner and sample a
+configuration runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU time at tt
-   * - function (search and 66 cycles of the whole macro)
-     - 17.3 min (first run, 2 h 48 min estimated before a maximum step was set)
-   * - calibration (controller in d_cosim, 190 us)
-     - 16.1 min, before its own canary search was added
+     - Corner
+     - CPU time
+     - In CI
+   * - function (search, 70-cycle pattern, 6-cycle repeat at reltol 1e-4)
+     - tt
+     - 12.5 min (0.3, 10.1 and 2.0)
+     - about 63 min, if the other corners cost the same
+   * - row_edges, both rows, codes 15 and 0, reltol 1e-4
+     - tt
+     - 11 s (9 to 11 s over the corners)
+     - 0.9 min
+   * - row_edges of the drawn row
+     - tt
+     - 5.4 s (5 to 8 s over the corners)
+     - 0.5 min
+   * - read_access, codes 0 and 15, reltol 1e-4
+     - ss
+     - 4.2 min
+     - 4.2 min
+   * - supply_current, 10 cycles
+     - tt
+     - 1.5 min
+     - 1.5 min
+   * - leakage (search and two gmin runs)
+     - ff
+     - 1.5 min
+     - 1.5 min
+   * - sense_offset, 30 samples
+     - tt
+     - 1.6 min (3.2 s a sample)
+     - 1.6 min
    * - canary search on the small deck
-     - 1.7 min
-   * - row_edges
-     - 35 s
-   * - supply_current (10 cycles, before KLU)
-     - 11.6 min
-   * - sense_offset, one sample
-     - 4.4 s
+     - tt
+     - 16 s
+     - in the benches above
    * - generator_loop
+     - tt
      - 2 s
+     - 0.2 min
+
+Together these come to about 73 CPU minutes. With hold_margin (10 runs) and
+calibration (5 runs) at about 2 and 6 minutes a run, the whole of CI is
+about 123 CPU minutes against 150. function is above its share of 10
+minutes a corner. Its pattern alone takes 10.1 minutes with bypass and a
+20 ns maximum step (6,634 time points at about 91 ms each), and was not run
+at the other corners.
 
 Time-outs under a full sign-off run
    In the first full run the function and read_access benches were stopped by
