@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hagstone import calibration, canary, ngspice  # noqa: E402
+from hagstone.measure import lost_cells  # noqa: E402
 from hagstone.table import read_table  # noqa: E402
 
 ROWS = 16
@@ -134,15 +135,13 @@ def flat_deck(environment, gmin):
     return "".join(text)
 
 
-def lost_cells(table):
-    """(row, column) of every cell that does not hold its stored bit at the end of the run."""
-    lost = []
-    for g, row in GROUPS.items():
-        for c in range(COLUMNS):
-            holds_one = table[f"q_{g}_{c}"][-1] > table[f"qb_{g}_{c}"][-1]
-            if holds_one != bool(stored_bit(row, c)):
-                lost.append((row, c))
-    return lost
+def final_levels(table):
+    return {(row, c): (table[f"q_{g}_{c}"][-1], table[f"qb_{g}_{c}"][-1])
+            for g, row in GROUPS.items() for c in range(COLUMNS)}
+
+
+def stored():
+    return {(row, c): stored_bit(row, c) for row in GROUPS.values() for c in range(COLUMNS)}
 
 
 def settled(table, name):
@@ -154,7 +153,7 @@ def settled(table, name):
 
 def checked(folder, name, currents):
     table = read_table(folder / f"{name}.txt", currents + cell_names())
-    lost = lost_cells(table)
+    lost = lost_cells(stored(), final_levels(table))
     if lost:
         raise ngspice.SimulationError(f"{folder / name}: {len(lost)} cells lost their data, "
                                       f"first at row {lost[0][0]}, column {lost[0][1]}")

@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hagstone import macro, ngspice  # noqa: E402
-from hagstone.measure import crossing, value_at, worst  # noqa: E402
+from hagstone.measure import crossing, lost_cells, value_at, worst  # noqa: E402
 
 ROW = 7
 OTHER = 8
@@ -35,16 +35,11 @@ def cell_nodes():
     return nodes
 
 
-def lost_cells(table, initial, instant):
-    """Cells whose data at instant differs from what was preset."""
+def levels_at(table, initial, instant):
     time = table["time"]
-    lost = []
-    for (row, column), bit in sorted(initial.items()):
-        q = value_at(time, table[f"xrow{row}.q{column}"], instant)
-        qb = value_at(time, table[f"xrow{row}.qb{column}"], instant)
-        if (q > qb) != bool(bit):
-            lost.append((row, column))
-    return lost
+    return {(row, column): (value_at(time, table[f"xrow{row}.q{column}"], instant),
+                            value_at(time, table[f"xrow{row}.qb{column}"], instant))
+            for row, column in initial}
 
 
 def access_time(environment, code):
@@ -59,7 +54,7 @@ def access_time(environment, code):
     ngspice.run(text, "read", folder)
     table = macro.waves(folder, cell_nodes())
 
-    lost = lost_cells(table, initial, macro.START - 10e-9)
+    lost = lost_cells(initial, levels_at(table, initial, macro.START - 10e-9))
     if lost:
         raise ngspice.SimulationError(f"code {code}: {len(lost)} preset cells lost their data, "
                                       f"first at row {lost[0][0]}, column {lost[0][1]}")

@@ -85,3 +85,22 @@ def average(time, value, after=None, before=None):
     v = value[mask]
     area = float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
     return area / (t[-1] - t[0])
+
+
+def lost_cells(stored, levels, margin=0.05):
+    """Keys of the cells that no longer hold their stored bit.
+
+    stored maps a cell to its bit, levels maps it to (q, qb) in volts. A cell
+    holds a one when q is above qb by more than margin, and a zero the other
+    way round, so a cell left near its metastable point counts as lost. A cell
+    without levels is an error.
+    """
+    lost = []
+    for cell, bit in stored.items():
+        if cell not in levels:
+            raise MeasureError(f"no levels for cell {cell}")
+        q, qb = levels[cell]
+        held = q - qb if bit else qb - q
+        if held <= margin:
+            lost.append(cell)
+    return sorted(lost)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hagstone.measure import MeasureError, average, crossing, largest_difference, value_at, worst
+from hagstone.measure import MeasureError, average, crossing, largest_difference, lost_cells, value_at, worst
 
 
 def ramp():
@@ -86,3 +86,23 @@ def test_average_of_a_triangle():
     assert average(time, value, after=1.0) == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         average(time, value, after=5.0)
+
+
+def test_lost_cells_finds_a_flipped_cell():
+    stored = {(0, 0): 1, (0, 1): 0, (1, 0): 1}
+    levels = {(0, 0): (0.5, 0.0), (0, 1): (0.5, 0.0), (1, 0): (0.0, 0.5)}
+    assert lost_cells(stored, levels) == [(0, 1), (1, 0)]
+
+
+def test_lost_cells_counts_a_balanced_cell_as_lost():
+    levels = {(0, 0): (0.34, 0.33), (0, 1): (0.34, 0.34)}
+    assert lost_cells({(0, 0): 1, (0, 1): 0}, levels) == [(0, 0), (0, 1)]
+
+
+def test_lost_cells_all_held():
+    assert lost_cells({(0, 0): 1, (0, 1): 0}, {(0, 0): (0.54, 0.0), (0, 1): (0.0, 0.54)}) == []
+
+
+def test_lost_cells_without_levels_fails():
+    with pytest.raises(MeasureError):
+        lost_cells({(0, 0): 1}, {})
