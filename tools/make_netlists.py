@@ -22,8 +22,10 @@ def bitline_ports():
     return " ".join(f"bl{c} blb{c}" for c in range(COLUMNS))
 
 
-def row(name, cell, extra=""):
+def row(name, cell, extra="", drawn=False):
     lines = [HEADER, f".subckt {name} dec_b {extra}{bitline_ports()} wla vddh vddl vss\n"]
+    if drawn:
+        return "".join(lines) + drawn_row(cell) + f".ends {name}\n"
     lines.append("\n* front and back circuits\n")
     lines.append("Xfront dec_b vwf_near vsvf_near vsel_near vcell_near wl_near vddh vddl vss row_front\n")
     lines.append("Xback vcell wl vsel vwf vsvf wla vddh vss row_back\n")
@@ -53,6 +55,17 @@ def row(name, cell, extra=""):
         lines.append(f"Xcell{c} bl{c} blb{c} {wl_b} {vc_b} {vc_b} vss {cell}\n")
     lines.append(f".ends {name}\n")
     return "".join(lines)
+
+
+def drawn_row(cell):
+    # The drawn row is extracted for its wire loads, so it carries none here.
+    text = "\n* front and back circuits\n"
+    text += "Xfront dec_b vwf vsvf vsel vcell wl vddh vddl vss row_front\n"
+    text += "Xback vcell wl vsel vwf vsvf wla vddh vss row_back\n"
+    text += "\n* cells\n"
+    for c in range(COLUMNS):
+        text += f"Xcell{c} bl{c} blb{c} wl vcell vcell vss {cell}\n"
+    return text
 
 
 def mos(name, kind, drain, gate, source, width, length=0.15, reason=""):
@@ -159,7 +172,7 @@ def macro():
 
 
 def main():
-    (CELLS / "sram_row.spice").write_text(row("sram_row", "bitcell"))
+    (CELLS / "sram_row.spice").write_text(row("sram_row", "bitcell", drawn=True))
     (CELLS / "canary_row.spice").write_text(row("canary_row", "canary_cell", extra="cal "))
     (CELLS / "decoder.spice").write_text(decoder())
     (CELLS / "sram_macro.spice").write_text(macro())

@@ -1,0 +1,87 @@
+# sram_row: row_front, 16 bitcells and row_back under the kit's logic rules
+
+drc off
+snap internal
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout/placement.tcl]
+
+# front circuit, one column a gate net: name type w l drain gate source
+set front {
+  {Mselp p 0.84 0.15 sel dec_b vddh}     {Mseln n 0.42 0.15 sel dec_b vss}
+  {Mupp1 p 0.84 0.15 up dec_b vddh}      {Mupn1 n 0.84 0.15 up dec_b upmid}
+  {Mupp2 p 0.84 0.15 up vsvf vddh}       {Mupn2 n 0.84 0.15 upmid vsvf vss}
+  {Mhgp1 p 0.84 0.15 hg up vddh}         {Mhgn1 n 1.68 0.15 hg up hgmid}
+  {Mhgp2 p 0.84 0.15 hg lsb vddh}        {Mhgn2 n 1.68 0.15 hgmid lsb vss}
+  {Mhbp p 0.84 0.15 hgb hg vddh}         {Mhbn n 0.42 0.15 hgb hg vss}
+  {Mlsp1 p 1.68 0.15 lsmid up vddh}      {Mlsn1 n 0.84 0.15 ls up vss}
+  {Mlsp2 p 1.68 0.15 ls hgb lsmid}       {Mlsn2 n 0.84 0.15 ls hgb vss}
+  {Mlbp p 0.84 0.15 lsb ls vddh}         {Mlbn n 0.42 0.15 lsb ls vss}
+  {Mvsp p 0.84 0.15 vsel hg vddh}        {Mvsn n 0.42 0.15 vsel hg vss}
+  {Mhdr0 h 2 0.15 vcell hg vddh}         {}
+  {Mhdr1 h 2 0.15 vcell hg vddh}         {}
+  {Mhdr2 h 2 0.15 vcell hg vddh}         {}
+  {Mhdr3 h 2 0.15 vcell hg vddh}         {}
+  {Mhdr4 h 2 0.15 vcell hg vddh}         {}
+  {Mhdr5 h 2 0.15 vcell hg vddh}         {}
+  {}                                     {Mvsw l 2 0.15 vcell ls vddl}
+  {Mwbp1 p 0.84 0.15 wlb sel vddh}       {Mwbn1 n 0.84 0.15 wlb sel wbmid}
+  {Mwbp2 p 0.84 0.15 wlb vwf vddh}       {Mwbn2 n 0.84 0.15 wbmid vwf vss}
+  {Mwlp p 2 0.15 wl wlb vcell}           {Mwln n 1 0.15 wl wlb vss}
+}
+
+# back circuit
+set back {
+  {Mdp p 2 0.15 det vcell vddh}          {}
+  {}                                     {Mdn n 0.42 0.5 det vsel vss}
+  {Md1p p 0.42 0.5 del1 det vddh}        {Md1n n 0.42 0.5 del1 det vss}
+  {Md2p p 0.42 0.5 del2 del1 vddh}       {Md2n n 0.42 0.5 del2 del1 vss}
+  {Mfp p 1.68 0.15 vwf del2 vddh}        {Mfn n 0.84 0.15 vwf del2 vss}
+  {Msp p 0.42 0.5 vsvf wl vddh}          {Msn n 1.68 0.15 vsvf wl vss}
+  {}                                     {Mwla n 1 0.15 wla wl vss}
+}
+
+# bitcell, two inverters stacked with their access devices beside them
+set cell {
+  {Mpul p 0.42 0.15 q qb vcell}          {Mpdl n 0.64 0.3 q qb vss}
+  {}                                     {Mpgl n 0.42 0.5 bl wl q}
+  {Mpur p 0.42 0.15 qb q vcell}          {Mpdr n 0.64 0.3 qb q vss}
+  {}                                     {Mpgr n 0.42 0.5 blb wl qb}
+}
+
+# Nets that run the whole row keep one track everywhere, so the blocks
+# join by abutment.
+set row_tracks {top {vcell vddh} middle {wl vsel vwf vsvf} bottom {}}
+plan_channels [list $front $back $cell] $row_tracks
+
+draw_block sram_row_front $front vddh 0 1.6
+draw_block sram_row_back $back vddh 1.6 0
+draw_block sram_row_cell $cell vcell 0 0
+
+# row
+load sram_row
+set x 0
+place sram_row_front xfront x
+for {set c 0} {$c < 16} {incr c} {
+  place sram_row_cell xcell$c x
+}
+place sram_row_back xback x
+set row_width $x
+
+# ports and probe labels
+set ports {dec_b}
+for {set c 0} {$c < 16} {incr c} { lappend ports bl$c blb$c }
+lappend ports wla vddh vddl vss
+set index 1
+foreach name $ports {
+  label_net $name [port_location $name] $index
+  incr index
+}
+label_net wl [track_location xback wl middle] 0
+label_net vcell [track_location xback vcell top] 0
+
+drc style drc(full)
+drc euclidean on
+file mkdir [file join $root build/gds]
+gds write [file join $root build/gds/sram_row.gds]
+puts "sram_row: [format %.2f $row_width] x [format %.2f $::row_height] um"
+quit -noprompt
