@@ -27,18 +27,25 @@ proc channel_nets {columns} {
   return $nets
 }
 
-# Track index of every net in every channel, row nets first
+# Row nets keep their own slots; a block's own nets fill the empty ones
+proc assign_tracks {channel nets} {
+  set slots [dict get $::row_tracks $channel]
+  foreach net $nets {
+    if {$net in $slots} continue
+    set free [lsearch -exact $slots ""]
+    if {$free < 0} { lappend slots $net } else { lset slots $free $net }
+  }
+  return $slots
+}
+
 proc plan_channels {blocks row_tracks} {
   set ::row_tracks $row_tracks
   foreach channel {top middle bottom} { set most($channel) 0 }
   foreach columns $blocks {
     set nets [channel_nets $columns]
     foreach channel {top middle bottom} {
-      set taken [dict get $row_tracks $channel]
-      foreach net [lsort -unique [dict get $nets $channel]] {
-        if {$net ni $taken} { lappend taken $net }
-      }
-      set most($channel) [expr {max($most($channel), [llength $taken])}]
+      set slots [assign_tracks $channel [lsort -unique [dict get $nets $channel]]]
+      set most($channel) [expr {max($most($channel), [llength $slots])}]
     }
   }
   foreach channel {top middle bottom} { set ::tracks($channel) $most($channel) }
@@ -151,28 +158,33 @@ proc draw_block {def columns well_net left_margin right_margin} {
   set well_right [expr {$width - $right_margin}]
 
   set pins [place_devices $columns $left_margin]
+  set widest 0
+  foreach device $columns {
+    if {$device ne "" && [is_pfet [lindex $device 1]]} { set widest [expr {max($widest, [lindex $device 2])}] }
+  }
 
   # taps and well
   tap_rail p 0 $width $::y_vss
   tap_rail n [expr {$well_left + 0.3}] [expr {$well_right - 0.3}] $::y_ntap
-  paint_box nwell $well_left [expr {$::y_pdiff - 2.9}] $well_right [expr {$::y_ntap + 0.65}]
+  paint_box nwell $well_left [expr {$::y_pdiff - $widest - 0.9}] $well_right [expr {$::y_ntap + 0.65}]
 
   # tracks: row nets first, then the block's own
   set anchors [dict create]
   set place [dict create]
   foreach channel {top middle bottom} {
-    set index 0
-    foreach net [dict get $::row_tracks $channel] {
-      dict set place $channel/$net $index
-      dict lappend anchors $net [track_y $channel $index]
-      incr index
-    }
+    set own {}
     foreach pin $pins {
       lassign $pin net x y side
-      if {$side ne $channel || [dict exists $place $channel/$net]} continue
+      if {$side ne $channel || $net in $own} continue
       if {($channel eq "top" && $net eq $well_net) || ($channel eq "bottom" && $net eq "vss")} continue
-      dict set place $channel/$net $index
-      dict lappend anchors $net [track_y $channel $index]
+      lappend own $net
+    }
+    set index 0
+    foreach net [assign_tracks $channel $own] {
+      if {$net ne ""} {
+        dict set place $channel/$net $index
+        dict lappend anchors $net [track_y $channel $index]
+      }
       incr index
     }
   }

@@ -48,9 +48,10 @@ set cell {
   {}                                     {Mpgr n 0.42 0.5 blb wl qb}
 }
 
-# Nets that run the whole row keep one track everywhere, so the blocks
-# join by abutment.
-set row_tracks {top {vcell vddh} middle {wl vsel vwf vsvf} bottom {}}
+# Nets that run the whole row keep one track everywhere, so the blocks join
+# by abutment. Two empty slots between them keep their coupling low along
+# the cells, where nothing else uses those slots.
+set row_tracks {top {vcell {} {} vddh} middle {wl {} {} vsel {} {} vwf {} {} vsvf} bottom {}}
 plan_channels [list $front $back $cell] $row_tracks
 
 draw_block sram_row_front $front vddh 0 1.6
