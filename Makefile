@@ -2,7 +2,11 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists rtl build test function signoff check clean
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT ?= klayout
+
+.PHONY: all netlists rtl layout picture build test function signoff check clean
 
 all: build
 
@@ -16,7 +20,19 @@ build/rtl/cal_bench.vvp: rtl/cal_ctrl.sv benches/cal_bench_top.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s cal_bench_top -o $@ rtl/cal_ctrl.sv benches/cal_bench_top.sv
 
-build: netlists rtl
+layout: build/gds/sram_row.gds
+
+build/gds/sram_row.gds: layout/sram_row.tcl layout/placement.tcl
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/sram_row.tcl </dev/null
+	test -s $@
+
+picture: doc/sram_row.png
+
+doc/sram_row.png: build/gds/sram_row.gds doc/draw_layout.py
+	$(KLAYOUT) -zz -r doc/draw_layout.py -rd gds=build/gds/sram_row.gds -rd png=$@
+
+build: netlists rtl layout
 
 test:
 	$(PYTHON) -m pytest -q tests
