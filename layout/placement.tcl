@@ -64,7 +64,7 @@ proc track_y {channel index} {
   switch $channel {
     top {return [expr {$::y_top + $::track_pitch * $index}]}
     middle {return [expr {$::y_middle + $::track_pitch * $index}]}
-    bottom {return [expr {0.4 + $::track_pitch * $index}]}
+    bottom {return [expr {$::y_vss - 0.66 - $::track_pitch * $index}]}
   }
 }
 
