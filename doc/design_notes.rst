@@ -212,3 +212,133 @@ Controller locks above the bench's own search (open)
    search lock of 9. The reads through the sense amplifiers fail before the
    canary's static limit. The cause is not yet found, and the project row
    calibration_agrees holds it open.
+
+Drawn row
+---------
+
+sram_row is drawn in Magic by ``layout/sram_row.tcl``, with the device
+columns, tracks and drops in ``layout/placement.tcl``. Every transistor is the
+kit's generator (``magic::gencell``) at its schematic size. The 12 um header
+is six 2 um devices side by side, which LVS merges. The row is built in three
+horizontal bands: a channel of met1 tracks under a continuous ground tap rail,
+the nfets, a channel for the gates, the pfets with their n-tap rail, and a
+channel on top. Every pin drops in met2 to its net's track, and one met2 drop
+per net joins its tracks in the gap beside a column. A pfet sits above the
+nfet that shares its gate, so an inverter pair needs one gate track. The
+bitcell is drawn once and placed 16 times. The 16 cells share one n-well strip
+(108.8 um long), tied to VCELL by the tap rail in each cell. The front and back
+circuits have their own wells on VDDH, 1.6 um clear of the cells' strip.
+
+Nets that run the whole row (wl, vsel, vwf, vsvf, vcell and vddh) keep fixed
+slots, two empty slots apart, so the blocks join by abutment. ``make layout``
+writes ``build/gds/sram_row.gds`` and ``make picture`` draws
+``doc/sram_row.png`` from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - size
+     - 157.9 x 26.3 um (signoff's area figure 3937 um2)
+   * - devices
+     - 140 (96 in the cells, 33 in the front, 11 in the back)
+   * - Magic run that writes the GDS
+     - 0.8 s
+   * - DRC, Magic drc(full) and KLayout sky130A_mr.drc
+     - 3 to 6 s, no errors
+   * - LVS, netgen
+     - 1 s, match
+   * - extraction, Magic C only
+     - 1 s, 428 fF in all
+   * - row_edges at tt on the extracted row
+     - 17.5 s CPU
+
+Extracted loads, against the estimates that the schematic carried before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Estimated
+   * - wl
+     - 54 fF
+     - 8 fF
+   * - vcell (43 fF of it the cells' well)
+     - 99 fF
+     - 8 fF and 16 well diodes of 3.75 um2
+   * - vwf, vsvf, vsel
+     - 29 fF each
+     - 8 fF each
+   * - q and qb of a cell
+     - 5.6 and 6.9 fF
+     - none
+
+Magic extracts the n-well as a plain area capacitance to the substrate (120
+aF/um2 in the kit's tech file), not as a diode. The diode cannot stay in the
+schematic either, because LVS then finds one device more in the schematic
+than in the layout and leaves vcell unmatched. So the drawn row's schematic has
+no well diode, and the well is simulated as that linear capacitance. Its
+reverse leakage is not simulated.
+
+The extracted netlist names the cell nodes after the schematic with the
+hierarchy flattened: ``xcell5/q`` becomes ``xcell5_q``. A bench probes
+``v(xmacro.xrow5.wl)`` and ``v(xmacro.xrow5.vcell)`` as before, but a cell node
+is ``v(xmacro.xrow5.xcell3_q)`` and ``v(xmacro.xrow5.xcell3_qb)``. signoff
+rewrites ``xrow.xcell3.q`` itself only in a plain deck that instantiates
+sram_row at its top level. In a macro deck, and in the decks that a command
+bench writes, the flattened name must be written out, because ngspice ignores
+``.ic`` on the old name with only a warning, and the cell then starts from
+the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row_edges wl_lead_mv, extracted row, reltol 1e-4
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - ``signoff run signoff/row.toml``
+     - 27.5
+     - 31.5
+     - 24.5
+     - 24.2
+     - 31.8
+
+At tt the lead is 27.8, 27.5 and 27.2 mV at a reltol of 1e-3, 1e-4 and 1e-5,
+so signoff/row.toml runs at 1e-4. The schematic with estimated loads gave 5.8 to
+20.3 mV. The row stays open in kind analog, because row_edges drives the row
+through the decoder, precharge and generator, which are not drawn, and a row
+is judged there only when every cell of its bench is drawn.
+
+Decks with 1 um nfets drew their gate contacts on the diffusion
+   The first GDS had 10 DRC errors (licon.5, nsdm/psdm overlap, li.3) at two
+   devices only, both 1 um nfets. Tcl's ``expr`` divided the integer width 1
+   by 2 to 0, so the gate contact landed half a width too low. Widths are now
+   divided by 2.0.
+
+Via at the end of the back circuit's tracks
+   The drop for the last net of the back circuit fell on the block's right
+   edge, where the row tracks end, and its via had no met1 beyond it
+   (via.5a). Blocks with a left margin now start their drops in the gap
+   before the first column.
+
+Feedback wires coupled to each other
+   With the row tracks in adjacent slots 0.2 um apart, the first extraction
+   had 16.7 fF between vwf and vsvf and 15.9 fF between vsel and wl, against
+   about 40 fF on each net, so one wire's edge would have moved the other by a
+   third of its swing. Two empty slots between row tracks cut both couplings
+   below 6 fF.
+
+Well diode kept in the schematic
+   With the 16 pd2nw diodes left in sram_row, LVS failed with one diode in the
+   schematic and none in the layout. They are dropped, as above.
+
+Long drops on the cell nodes
+   The cells' bottom tracks first lay at the bottom of a channel sized for
+   the front circuit's 14 nets, 6 um below the ground rail, and q and qb
+   carried 6.8 and 8.3 fF. Track 0 of the bottom channel now lies next to
+   the rail, which gives 5.6 and 6.9 fF.
