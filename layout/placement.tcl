@@ -92,7 +92,10 @@ proc drop {x y0 y1} {
       [expr {$x + 0.13}] [expr {max($y0, $y1) + 0.16}]
 }
 
-# Places the devices and returns the pins as {net x y channel}
+# Places the devices and returns the pins as {net x y channel}. The contact
+# offsets from the generator's origin (0.155, 0.18, 0.275, 0.32) were read
+# from its output for nf = 1 with the gate contact away from the channel
+# between the lines. The gate pads are widened so that via1 fits.
 proc place_devices {columns left} {
   set pins {}
   set index 0
