@@ -29,15 +29,20 @@ set front {
   {Mwlp p 2 0.15 wl wlb vcell}           {Mwln n 1 0.15 wl wlb vss}
 }
 
-# back circuit
+# back circuit in one line, mirrored about the well edge so that each stage
+# of the detector chain sits next to the stages it joins
 set back {
-  {Mdp p 2 0.15 det vcell vddh}          {}
-  {}                                     {Mdn n 0.42 0.5 det vsel vss}
-  {Md1p p 0.42 0.5 del1 det vddh}        {Md1n n 0.42 0.5 del1 det vss}
-  {Md2p p 0.42 0.5 del2 del1 vddh}       {Md2n n 0.42 0.5 del2 del1 vss}
-  {Mfp p 1.68 0.15 vwf del2 vddh}        {Mfn n 0.84 0.15 vwf del2 vss}
-  {Msp p 0.42 0.5 vsvf wl vddh}          {Msn n 1.68 0.15 vsvf wl vss}
-  {}                                     {Mwla n 1 0.15 wla wl vss}
+  {Msp p 0.42 0.5 vsvf wl vddh}
+  {Mfp p 1.68 0.15 vwf del2 vddh}
+  {Md2p p 0.42 0.5 del2 del1 vddh}
+  {Md1p p 0.42 0.5 del1 det vddh}
+  {Mdp p 2 0.15 det vcell vddh}
+  {Mdn n 0.42 0.5 det vsel vss}
+  {Md1n n 0.42 0.5 del1 det vss}
+  {Md2n n 0.42 0.5 del2 del1 vss}
+  {Mfn n 0.84 0.15 vwf del2 vss}
+  {Msn n 1.68 0.15 vsvf wl vss}
+  {Mwla n 1 0.15 wla wl vss}
 }
 
 # bitcell, two inverters stacked with their access devices beside them
@@ -48,15 +53,25 @@ set cell {
   {}                                     {Mpgr n 0.42 0.5 blb wl qb}
 }
 
-# Nets that run the whole row keep one track everywhere, so the blocks join
-# by abutment. Two empty slots between them keep their coupling low along
-# the cells, where nothing else uses those slots.
-set row_tracks {top {vcell {} {} vddh} middle {wl {} {} vsel {} {} vwf {} {} vsvf} bottom {}}
-plan_channels [list $front $back $cell] $row_tracks
+# Nets that run the whole row are met3 wires. Over the cells they lie where
+# the cells' own tracks are not: ground under the cells, the wordline just
+# above the access gates and VCELL over the pull-ups. The quiet VDDH wire
+# then shields VCELL from the feedback wires, which are 3 um apart above
+# the cells because met3 sidewalls couple strongly. A trial draw of the
+# cell gives its heights first.
+set ::row_y [dict create vss 0 wl 0 vcell 0 vddh 0 vsel 0 vwf 0 vsvf 0]
+draw_block sram_row_trial $cell vcell 0 0 wl
+set heights $::levels(sram_row_trial)
+set top [expr {[dict get $heights height] + 0.6}]
+set ::row_y [dict create \
+    vss [expr {[dict get $heights bottom] - 0.6}] \
+    wl [expr {[dict get $heights middle] - 0.35}] \
+    vcell [expr {[dict get $heights pdiff] - 0.4}] \
+    vddh $top vsel [expr {$top + 3}] vwf [expr {$top + 6}] vsvf [expr {$top + 9}]]
 
 draw_block sram_row_front $front vddh 0 1.6
-draw_block sram_row_back $back vddh 1.6 0
-draw_block sram_row_cell $cell vcell 0 0
+draw_line_block sram_row_back $back 1.6
+draw_block sram_row_cell $cell vcell 0 0 wl
 
 # row
 load sram_row
@@ -67,6 +82,8 @@ for {set c 0} {$c < 16} {incr c} {
 }
 place sram_row_back xback x
 set row_width $x
+row_wires $row_width
+set row_height [tcl::mathfunc::max {*}[lmap def {sram_row_front sram_row_cell sram_row_back} {set ::height($def)}] [expr {[dict get $::row_y vsvf] + 0.2}]]
 
 # ports and probe labels
 set ports {dec_b}
@@ -77,12 +94,12 @@ foreach name $ports {
   label_net $name [port_location $name] $index
   incr index
 }
-label_net wl [track_location xback wl middle] 0
-label_net vcell [track_location xback vcell top] 0
+label_net wl [wire_location wl [expr {$row_width - 1}]] 0
+label_net vcell [wire_location vcell [expr {$row_width - 1}]] 0
 
 drc style drc(full)
 drc euclidean on
 file mkdir [file join $root build/gds]
 gds write [file join $root build/gds/sram_row.gds]
-puts "sram_row: [format %.2f $row_width] x [format %.2f $::row_height] um"
+puts "sram_row: [format %.2f $row_width] x [format %.2f $row_height] um"
 quit -noprompt
