@@ -218,21 +218,28 @@ Drawn row
 
 sram_row is drawn in Magic by ``layout/sram_row.tcl``, with the device
 columns, tracks and drops in ``layout/placement.tcl``. Every transistor is the
-kit's generator (``magic::gencell``) at its schematic size. The 12 um header
-is six 2 um devices side by side, which LVS merges. The row is built in three
-horizontal bands: a channel of met1 tracks under a continuous ground tap rail,
-the nfets, a channel for the gates, the pfets with their n-tap rail, and a
-channel on top. Every pin drops in met2 to its net's track, and one met2 drop
-per net joins its tracks in the gap beside a column. A pfet sits above the
-nfet that shares its gate, so an inverter pair needs one gate track. The
-bitcell is drawn once and placed 16 times. The 16 cells share one n-well strip
-(108.8 um long), tied to VCELL by the tap rail in each cell. The front and back
-circuits have their own wells on VDDH, 1.6 um clear of the cells' strip.
+kit's generator (``magic::gencell``) at its schematic size, except that the
+12 um header is drawn as six 2 um devices side by side, which LVS merges.
 
-Nets that run the whole row (wl, vsel, vwf, vsvf, vcell and vddh) keep fixed
-slots, two empty slots apart, so the blocks join by abutment. ``make layout``
-writes ``build/gds/sram_row.gds`` and ``make picture`` draws
-``doc/sram_row.png`` from it.
+The front circuit and the bitcell are stacked blocks: a channel of met1
+tracks under a ground tap rail, the nfets, a channel for the gates, the pfets
+under their n-tap rail, and a channel on top. A pfet sits above the nfet that
+shares its gate. Every pin drops in met2 to its net's track, and one met2 drop
+per net joins its tracks, rails and row wire in the gap beside a column.
+Tracks are packed per block, so two nets share a slot where their spans
+leave room. The back circuit is one line, pfets left and nfets right, mirrored
+about the well edge so that each stage of the detector sits next to the
+stages it joins. The bitcell is drawn once and placed 16 times. The 16 cells
+share one n-well strip (98 um long), tied to VCELL by the tap rail in each
+cell. The front and back circuits have their own wells on VDDH, 1.6 um clear
+of the strip.
+
+The nets that run the whole row (vss, wl, vcell, vddh, vsel, vwf and vsvf) are
+met3 wires. Over the cells, ground lies under the cells, the wordline just
+above the access gates and VCELL over the pull-ups, where the cells' own
+tracks are not. VDDH lies above the cells and shields VCELL from the three
+feedback wires, which are 3 um apart. ``make layout`` writes
+``build/gds/sram_row.gds`` and ``make picture`` draws ``doc/sram_row.png``.
 
 .. list-table::
    :header-rows: 1
@@ -240,19 +247,19 @@ writes ``build/gds/sram_row.gds`` and ``make picture`` draws
    * - Item
      - Figure
    * - size
-     - 157.9 x 26.3 um (signoff's area figure 3937 um2)
+     - 146.6 x 17.6 um (signoff's area figure 2640 um2)
    * - devices
      - 140 (96 in the cells, 33 in the front, 11 in the back)
    * - Magic run that writes the GDS
-     - 0.8 s
+     - 0.7 s
    * - DRC, Magic drc(full) and KLayout sky130A_mr.drc
-     - 3 to 6 s, no errors
+     - 4 s, no errors
    * - LVS, netgen
-     - 1 s, match
+     - 2 s, match
    * - extraction, Magic C only
-     - 1 s, 428 fF in all
-   * - row_edges at tt on the extracted row
-     - 17.5 s CPU
+     - 2 s, 376 fF in all
+   * - row_edges at one corner on the extracted row
+     - 18 s CPU
 
 Extracted loads, against the estimates that the schematic carried before:
 
@@ -263,16 +270,19 @@ Extracted loads, against the estimates that the schematic carried before:
      - Extracted
      - Estimated
    * - wl
-     - 54 fF
+     - 44.5 fF
      - 8 fF
-   * - vcell (43 fF of it the cells' well)
-     - 99 fF
+   * - vcell (about 24 fF of it the cells' well)
+     - 93.2 fF
      - 8 fF and 16 well diodes of 3.75 um2
-   * - vwf, vsvf, vsel
-     - 29 fF each
+   * - vsel, vwf, vsvf
+     - 25.6, 22.3, 21.8 fF
      - 8 fF each
+   * - det, del1, del2 in the back circuit
+     - 8.2, 6.0, 8.0 fF
+     - none
    * - q and qb of a cell
-     - 5.6 and 6.9 fF
+     - 4.9 and 4.6 fF
      - none
 
 Magic extracts the n-well as a plain area capacitance to the substrate (120
@@ -302,17 +312,34 @@ the operating point.
      - sf
      - fs
    * - ``signoff run signoff/row.toml``
-     - 27.5
-     - 31.5
-     - 24.5
-     - 24.2
-     - 31.8
+     - 11.3
+     - 13.7
+     - 9.9
+     - 9.3
+     - 14.3
 
-At tt the lead is 27.8, 27.5 and 27.2 mV at a reltol of 1e-3, 1e-4 and 1e-5,
-so signoff/row.toml runs at 1e-4. The schematic with estimated loads gave 5.8 to
-20.3 mV. The row stays open in kind analog, because row_edges drives the row
-through the decoder, precharge and generator, which are not drawn, and a row
-is judged there only when every cell of its bench is drawn.
+signoff/row.toml runs at a reltol of 1e-4, since at tt the first drawn row
+gave 27.8, 27.5 and 27.2 mV at 1e-3, 1e-4 and 1e-5. The schematic with
+estimated loads gave 5.8 to 20.3 mV. The row stays open in kind analog,
+because row_edges drives the row through the decoder, precharge and
+generator, which are not drawn, and a row is judged there only when every
+cell of its bench is drawn.
+
+Read access with the extracted row (open)
+   The extracted loads delay the wordline. In the row_edges deck at ss, code
+   15, the far-end wordline passes half of VDDH 4.0 ns after DEC_B falls in the
+   first drawn row and 3.9 ns in the present one, against 1.5 ns with the
+   estimated loads. VCELL arrives at 95% of VDDH about 0.6 ns later than before,
+   and the detector chain in the back circuit then takes 2.3 ns to return VWF
+   instead of 0.7 ns, because its weak, long devices now drive 6 to 8 fF of
+   wiring each. read_access at ss gave 7.75 ns with the first drawn row
+   against 6 ns (4.63 ns on the schematic without wire loads). Scaling the
+   extracted capacitances in that deck shows where the time goes: the
+   detector's three nodes at 30% give the wordline 0.94 ns earlier, the row
+   wires at 50% give it 0.58 ns earlier, and with both at zero it is back at
+   1.7 ns. The row wires were moved from met1 into spaced met3 and the
+   detector was redrawn in one line, which took the release from 4.0 to
+   3.9 ns only.
 
 Decks with 1 um nfets drew their gate contacts on the diffusion
    The first GDS had 10 DRC errors (licon.5, nsdm/psdm overlap, li.3) at two
@@ -320,18 +347,29 @@ Decks with 1 um nfets drew their gate contacts on the diffusion
    by 2 to 0, so the gate contact landed half a width too low. Widths are now
    divided by 2.0.
 
-Via at the end of the back circuit's tracks
-   The drop for the last net of the back circuit fell on the block's right
-   edge, where the row tracks end, and its via had no met1 beyond it
-   (via.5a). Blocks with a left margin now start their drops in the gap
-   before the first column.
+Via at the end of a block's rail
+   A joining drop fell on the block's edge, where its rail or track ended,
+   and its via had no met1 beyond it (via.5a). The ground rails now stop short
+   of the neighbouring block and their met1 reaches 0.2 um past the edge of a
+   cell.
 
 Feedback wires coupled to each other
-   With the row tracks in adjacent slots 0.2 um apart, the first extraction
-   had 16.7 fF between vwf and vsvf and 15.9 fF between vsel and wl, against
-   about 40 fF on each net, so one wire's edge would have moved the other by a
-   third of its swing. Two empty slots between row tracks cut both couplings
-   below 6 fF.
+   With the row nets as met1 tracks 0.2 um apart, the first extraction had
+   16.7 fF between vwf and vsvf and 15.9 fF between vsel and wl, against about
+   40 fF on each net, so one wire's edge would have moved the other by a third
+   of its swing. Two empty slots between them cut both below 6 fF, and as met3
+   wires 3 um apart the largest coupling among them is below 5 fF.
+
+Gates dropped across their own device
+   The first met3 version let every gate net with a row wire drop straight to
+   the wire. Where the wire lay on the far side of the device, the drop ran
+   beside the device's source and drain drops and shorted them (340 met2.2
+   errors and an LVS mismatch with vcell on vddh). Only the wordline over the
+   cells drops straight now.
+
+Rails of different heights
+   A block's ground rail at its own height ran up to the first cell's nfet
+   (diff/tap.3). The rails of the front and back now stop at half their margin.
 
 Well diode kept in the schematic
    With the 16 pd2nw diodes left in sram_row, LVS failed with one diode in the
@@ -339,6 +377,6 @@ Well diode kept in the schematic
 
 Long drops on the cell nodes
    The cells' bottom tracks first lay at the bottom of a channel sized for
-   the front circuit's 14 nets, 6 um below the ground rail, and q and qb
-   carried 6.8 and 8.3 fF. Track 0 of the bottom channel now lies next to
-   the rail, which gives 5.6 and 6.9 fF.
+   the front circuit, 6 um below the ground rail, and q and qb carried 6.8
+   and 8.3 fF. Tracks now start next to the rails and are packed per block,
+   which gives 4.9 and 4.6 fF.

@@ -8,8 +8,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-# wells, diffusion, poly and the two metals only
-shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20)}
+# wells, diffusion, poly and the first three metals
+shown = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}
 layer = view.begin_layers()
 while not layer.at_end():
     properties = layer.current()
