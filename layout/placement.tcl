@@ -32,7 +32,8 @@ proc via1_at {x y} {
   paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc via2_at {x y} {
+proc via2_at {x y {net ""}} {
+  if {$net ne ""} { lappend ::wire_x([cellname list self]/$net) $x }
   paint_box metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
   paint_box via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
@@ -254,7 +255,7 @@ proc draw_block {def columns well_net left_margin right_margin {straight {}}} {
     if {$net in $direct} {
       set target [dict get $::row_y $net]
       drop $x $y $target
-      via2_at $x $target
+      via2_at $x $target $net
       continue
     }
     if {[info exists track_y($side/$net)]} {
@@ -280,7 +281,7 @@ proc draw_block {def columns well_net left_margin right_margin {straight {}}} {
     foreach y $levels { via1_at $x $y }
     if {[dict exists $::row_y $net]} {
       set y [dict get $::row_y $net]
-      via2_at $x $y
+      via2_at $x $y $net
       lappend levels $y
     }
     drop $x [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]
@@ -306,10 +307,19 @@ proc tap_rail {kind x0 x1 y} {
   paint_box metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
 }
 
-# Row wires in met3, over the whole row
+# Row wires in met3, each from its first via to its last, so that no wire
+# runs past what it joins. The supplies run the whole row for the labels.
 proc row_wires {width} {
   dict for {net y} $::row_y {
-    paint_box metal3 -0.5 [expr {$y - 0.2}] [expr {$width + 0.5}] [expr {$y + 0.2}]
+    set xs {}
+    foreach instance [array names ::origin] {
+      set key $::def_of($instance)/$net
+      if {![info exists ::wire_x($key)]} continue
+      foreach x $::wire_x($key) { lappend xs [expr {$::origin($instance) + $x}] }
+    }
+    if {$net in {vss vddh}} { lappend xs 0 $width }
+    set ::wire_end($net) [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+    paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {$y - 0.2}] $::wire_end($net) [expr {$y + 0.2}]
   }
 }
 
@@ -500,7 +510,7 @@ proc draw_line_block {def devices left_margin} {
     foreach y $levels { via1_at $x $y }
     if {[dict exists $::row_y $net]} {
       set y [dict get $::row_y $net]
-      via2_at $x $y
+      via2_at $x $y $net
       lappend levels $y
     }
     drop $x [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]

@@ -94,8 +94,8 @@ foreach name $ports {
   label_net $name [port_location $name] $index
   incr index
 }
-label_net wl [wire_location wl [expr {$row_width - 1}]] 0
-label_net vcell [wire_location vcell [expr {$row_width - 1}]] 0
+label_net wl [wire_location wl [expr {$::wire_end(wl) - 0.8}]] 0
+label_net vcell [wire_location vcell [expr {$::wire_end(vcell) - 0.8}]] 0
 
 drc style drc(full)
 drc euclidean on
