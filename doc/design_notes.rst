@@ -238,7 +238,8 @@ The nets that run the whole row (vss, wl, vcell, vddh, vsel, vwf and vsvf) are
 met3 wires. Over the cells, ground lies under the cells, the wordline just
 above the access gates and VCELL over the pull-ups, where the cells' own
 tracks are not. VDDH lies above the cells and shields VCELL from the three
-feedback wires, which are 3 um apart. ``make layout`` writes
+feedback wires, which are 3 um apart. Each wire runs only from its first via
+to its last. ``make layout`` writes
 ``build/gds/sram_row.gds`` and ``make picture`` draws ``doc/sram_row.png``.
 
 .. list-table::
@@ -257,7 +258,7 @@ feedback wires, which are 3 um apart. ``make layout`` writes
    * - LVS, netgen
      - 2 s, match
    * - extraction, Magic C only
-     - 2 s, 376 fF in all
+     - 2 s, 362 fF of wiring
    * - row_edges at one corner on the extracted row
      - 18 s CPU
 
@@ -270,16 +271,16 @@ Extracted loads, against the estimates that the schematic carried before:
      - Extracted
      - Estimated
    * - wl
-     - 44.5 fF
+     - 38.8 fF
      - 8 fF
    * - vcell (about 24 fF of it the cells' well)
-     - 93.2 fF
+     - 87.2 fF
      - 8 fF and 16 well diodes of 3.75 um2
    * - vsel, vwf, vsvf
-     - 25.6, 22.3, 21.8 fF
+     - 23.1, 19.0, 20.3 fF
      - 8 fF each
    * - det, del1, del2 in the back circuit
-     - 8.2, 6.0, 8.0 fF
+     - 7.9, 5.7, 7.7 fF
      - none
    * - q and qb of a cell
      - 4.9 and 4.6 fF
@@ -311,12 +312,12 @@ the operating point.
      - ff
      - sf
      - fs
-   * - ``signoff run signoff/row.toml``
-     - 11.3
-     - 13.7
-     - 9.9
-     - 9.3
+   * - ``signoff run signoff/row.toml -j 2``
+     - 12.7
      - 14.3
+     - 9.7
+     - 9.8
+     - 14.6
 
 signoff/row.toml runs at a reltol of 1e-4, since at tt the first drawn row
 gave 27.8, 27.5 and 27.2 mV at 1e-3, 1e-4 and 1e-5. The schematic with
@@ -327,19 +328,30 @@ cell of its bench is drawn.
 
 Read access with the extracted row (open)
    The extracted loads delay the wordline. In the row_edges deck at ss, code
-   15, the far-end wordline passes half of VDDH 4.0 ns after DEC_B falls in the
-   first drawn row and 3.9 ns in the present one, against 1.5 ns with the
-   estimated loads. VCELL arrives at 95% of VDDH about 0.6 ns later than before,
-   and the detector chain in the back circuit then takes 2.3 ns to return VWF
-   instead of 0.7 ns, because its weak, long devices now drive 6 to 8 fF of
-   wiring each. read_access at ss gave 7.75 ns with the first drawn row
-   against 6 ns (4.63 ns on the schematic without wire loads). Scaling the
-   extracted capacitances in that deck shows where the time goes: the
-   detector's three nodes at 30% give the wordline 0.94 ns earlier, the row
-   wires at 50% give it 0.58 ns earlier, and with both at zero it is back at
-   1.7 ns. The row wires were moved from met1 into spaced met3 and the
-   detector was redrawn in one line, which took the release from 4.0 to
-   3.9 ns only.
+   15, the far-end wordline passes half of VDDH 3.8 ns after DEC_B falls,
+   against 1.2 ns on the schematic without wire loads and 1.5 ns with the
+   estimated ones. Most of the difference is the detector chain in the back
+   circuit, whose weak, long devices now drive 6 to 8 fF of wiring each: it
+   returns VWF 2.1 ns after VCELL reaches 95% of VDDH, against 0.6 ns on the
+   schematic. ``signoff sim signoff/sram.toml read_access --corner ss`` gives
+   7.45 ns against 6 ns (4.63 ns on the schematic without wire loads), with
+   the cells' initial data named as above. Scaling the extracted
+   capacitances in the row_edges deck shows where the time goes. The
+   detector's three nodes at 20% bring the wordline 1.03 ns earlier, the
+   feedback wires at 50% 0.36 ns, the front circuit's inner nets at 50%
+   0.32 ns, the wordline at 50% 0.12 ns and VCELL at 50% 0.05 ns. Each
+   nanosecond of wordline moves the access time by about 1.07 ns.
+
+   Attempts, each read in the same deck: row nets as met1 tracks (4.0 ns),
+   the same tracks spread apart (4.0 ns), row nets as met3 wires 1.1 um
+   apart (4.1 ns), the back circuit drawn in one line (4.2 ns), its tracks
+   0.92 um apart (4.0 ns), the feedback wires 3 um apart (3.9 ns), and each
+   wire trimmed to what it joins (3.8 ns). read_access at ss gave 7.75 ns
+   with the first and 7.45 ns with the last. A layout alone is unlikely to
+   recover the 1.45 ns, since even the detector nodes at 20% and every
+   wire at 50% leave the wordline at 2.4 ns, about 5.9 ns of access. The
+   detector's pull-down and delay stages were sized for the schematic's
+   unloaded nodes.
 
 Decks with 1 um nfets drew their gate contacts on the diffusion
    The first GDS had 10 DRC errors (licon.5, nsdm/psdm overlap, li.3) at two
