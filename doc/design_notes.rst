@@ -342,11 +342,11 @@ Read access with the extracted row (open)
    0.32 ns, the wordline at 50% 0.12 ns and VCELL at 50% 0.05 ns. Each
    nanosecond of wordline moves the access time by about 1.07 ns.
 
-   Attempts, each read in the same deck: row nets as met1 tracks (4.0 ns),
-   the same tracks spread apart (4.0 ns), row nets as met3 wires 1.1 um
-   apart (4.1 ns), the back circuit drawn in one line (4.2 ns), its tracks
-   0.92 um apart (4.0 ns), the feedback wires 3 um apart (3.9 ns), and each
-   wire trimmed to what it joins (3.8 ns). read_access at ss gave 7.75 ns
+   Attempts, each read in the same deck: row nets as met1 tracks two slots
+   apart (4.0 ns), row nets as met3 wires 1.1 um apart (4.1 ns), the wires
+   moved clear of the cells' tracks with the back circuit drawn in one line
+   (4.2 ns), its tracks 0.92 um apart (4.0 ns), the feedback wires 3 um
+   apart (3.9 ns), and each wire trimmed to what it joins (3.8 ns). read_access at ss gave 7.75 ns
    with the first and 7.45 ns with the last. A layout alone is unlikely to
    recover the 1.45 ns, since even the detector nodes at 20% and every
    wire at 50% leave the wordline at 2.4 ns, about 5.9 ns of access. The
