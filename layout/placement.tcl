@@ -1,6 +1,7 @@
 # Device columns, channels of met1 tracks, met2 drops and met3 row wires for sram_row
 
 set track_pitch 0.46
+set drop_half 0.14
 set kinds {p sky130_fd_pr__pfet_01v8 h sky130_fd_pr__pfet_01v8_hvt
            n sky130_fd_pr__nfet_01v8 l sky130_fd_pr__nfet_01v8_lvt}
 
@@ -30,6 +31,9 @@ proc device_def {kind w l} {
 
 proc via1_at {x y} {
   paint_box via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+  if {$::drop_half < 0.13} {
+    paint_box metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+  }
 }
 
 proc via2_at {x y {net ""}} {
@@ -39,8 +43,8 @@ proc via2_at {x y {net ""}} {
 }
 
 proc drop {x y0 y1} {
-  paint_box metal2 [expr {$x - 0.14}] [expr {min($y0, $y1) - 0.16}] \
-      [expr {$x + 0.14}] [expr {max($y0, $y1) + 0.16}]
+  paint_box metal2 [expr {$x - $::drop_half}] [expr {min($y0, $y1) - 0.16}] \
+      [expr {$x + $::drop_half}] [expr {max($y0, $y1) + 0.16}]
 }
 
 # Half the room a column takes, enough for a drop in the gap beside it.
@@ -374,12 +378,17 @@ proc draw_line_block {def devices left_margin} {
   set ::column_x {}
   # wide track pitch, since the detector's stages switch against each other
   set pitch 0.92
+  # Thin drops let a gate with l = 0.5 drop up beside its own source and
+  # drain, so a stage's output and the next stage's input share one track.
+  set ::drop_half 0.07
   set x $left_margin
   set pins {}
   set gaps {}
   set well_right ""
   foreach device $devices {
-    lassign $device name kind w l drain gate source
+    lassign $device name kind w l drain gate source gate_side diff_side
+    if {$gate_side eq ""} { set gate_side below }
+    if {$diff_side eq ""} { set diff_side above }
     if {![is_pfet $kind] && $well_right eq ""} {
       set well_right [expr {$x + 0.3}]
       set x [expr {$x + 1.2}]
@@ -388,8 +397,9 @@ proc draw_line_block {def devices left_margin} {
     set half [half_width [list $device]]
     set x [expr {$x + $half}]
     set offset [expr {$l / 2.0 + 0.145}]
-    lappend pins [list $gate $x below $device] \
-        [list $drain [expr {$x - $offset}] above $device] [list $source [expr {$x + $offset}] above $device]
+    lappend pins [list $gate $x $gate_side $device gate] \
+        [list $drain [expr {$x - $offset}] $diff_side $device diff] \
+        [list $source [expr {$x + $offset}] $diff_side $device diff]
     lappend ::column_x $x
     set x [expr {$x + $half}]
     lappend gaps $x
@@ -444,11 +454,15 @@ proc draw_line_block {def devices left_margin} {
   }
 
   # heights: gate tracks, the line, source and drain tracks, then the taps
-  set widest 0
-  foreach device $devices { set widest [expr {max($widest, [lindex $device 2])}] }
+  set tallest 0
+  foreach device $devices {
+    lassign $device name kind w l drain gate source gate_side
+    set top [expr {$gate_side eq "above" ? $w + 0.32 + 0.26 : $w}]
+    set tallest [expr {max($tallest, $top)}]
+  }
   set y_gates [expr {0.5 + $pitch * max($count(below) - 1, 0)}]
   set y_line [expr {$y_gates + 0.4 + 0.58 + 0.32}]
-  set y_above [expr {$y_line + $widest + 0.5}]
+  set y_above [expr {$y_line + $tallest + 0.5}]
   set y_rail [expr {$y_above + $pitch * max($count(above) - 1, 0) + 0.7}]
   set ::height($def) [expr {$y_rail + 0.7}]
   dict for {net index} $place(below) { set track_y(below/$net) [expr {$y_gates - $pitch * $index}] }
@@ -456,15 +470,25 @@ proc draw_line_block {def devices left_margin} {
 
   # devices, every gate contact below its channel
   foreach device $devices x $::column_x {
-    lassign $device name kind w l
+    lassign $device name kind w l drain gate source gate_side
     set centre [expr {$y_line + $w / 2.0}]
-    set origin [expr {$centre - ([is_pfet $kind] ? 0.18 : 0.155)}]
-    set gate_y [expr {$y_line - ([is_pfet $kind] ? 0.32 : 0.275)}]
-    paint_box metal1 [expr {$x - 0.16}] [expr {$gate_y - 0.26}] [expr {$x + 0.16}] [expr {$gate_y + 0.115}]
-    set pin_y($name/gate) [expr {$gate_y - 0.1}]
+    set shift [expr {[is_pfet $kind] ? 0.18 : 0.155}]
+    set reach [expr {[is_pfet $kind] ? 0.32 : 0.275}]
+    if {$gate_side eq "above"} {
+      set origin [expr {$centre + $shift}]
+      set gate_y [expr {$y_line + $w + $reach}]
+      paint_box metal1 [expr {$x - 0.16}] [expr {$gate_y - 0.115}] [expr {$x + 0.16}] [expr {$gate_y + 0.26}]
+      set pin_y($name/gate) [expr {$gate_y + 0.1}]
+      set contacts {topc 1 botc 0}
+    } else {
+      set origin [expr {$centre - $shift}]
+      set gate_y [expr {$y_line - $reach}]
+      paint_box metal1 [expr {$x - 0.16}] [expr {$gate_y - 0.26}] [expr {$x + 0.16}] [expr {$gate_y + 0.115}]
+      set pin_y($name/gate) [expr {$gate_y - 0.1}]
+      set contacts {topc 0 botc 1}
+    }
     set pin_y($name/diff) $centre
-    set contacts [expr {[is_pfet $kind] ? {topc 0 botc 1} : {topc 0 botc 1}}]
-    set key $kind/$w/$l/below
+    set key $kind/$w/$l/$gate_side
     if {![info exists ::device_defs($key)]} {
       box values 0 0 0 0
       magic::gencell sky130::[dict get $::kinds $kind] scratch_device w $w l $l nf 1 guard 0 {*}$contacts
@@ -486,12 +510,10 @@ proc draw_line_block {def devices left_margin} {
 
   # drops from the pins
   foreach pin $pins {
-    lassign $pin net x side device
+    lassign $pin net x side device role
     set name [lindex $device 0]
-    if {$side eq "below"} {
-      set y $pin_y($name/gate)
-    } else {
-      set y $pin_y($name/diff)
+    set y $pin_y($name/$role)
+    if {$role eq "diff"} {
       paint_box metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     }
     via1_at $x $y
@@ -524,4 +546,5 @@ proc draw_line_block {def devices left_margin} {
       set ::track($def/$net/[expr {$side eq "above" ? "bottom" : "middle"}]) [list $x0 $y $x1]
     }
   }
+  set ::drop_half 0.14
 }

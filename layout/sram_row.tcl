@@ -30,17 +30,20 @@ set front {
 }
 
 # back circuit in one line, mirrored about the well edge so that each stage
-# of the detector chain sits next to the stages it joins
+# of the detector sits next to the stages it joins. The stages after the
+# detector take their gate on top: the long devices keep their sources and
+# drains on top too, and the last stage turns them down, so det, del1 and
+# del2 are each a single track.
 set back {
   {Msp p 0.42 0.5 vsvf wl vddh}
-  {Mfp p 1.68 0.15 vwf del2 vddh}
-  {Md2p p 0.42 0.5 del2 del1 vddh}
-  {Md1p p 0.42 0.5 del1 det vddh}
+  {Mfp p 1.68 0.15 vwf del2 vddh above below}
+  {Md2p p 0.42 0.5 del2 del1 vddh above above}
+  {Md1p p 0.42 0.5 del1 det vddh above above}
   {Mdp p 2 0.15 det vcell vddh}
   {Mdn n 0.42 0.5 det vsel vss}
-  {Md1n n 0.42 0.5 del1 det vss}
-  {Md2n n 0.42 0.5 del2 del1 vss}
-  {Mfn n 0.84 0.15 vwf del2 vss}
+  {Md1n n 0.42 0.5 del1 det vss above above}
+  {Md2n n 0.42 0.5 del2 del1 vss above above}
+  {Mfn n 0.84 0.15 vwf del2 vss above below}
   {Msn n 1.68 0.15 vsvf wl vss}
   {Mwla n 1 0.15 wla wl vss}
 }
