@@ -229,7 +229,9 @@ per net joins its tracks, rails and row wire in the gap beside a column.
 Tracks are packed per block, so two nets share a slot where their spans
 leave room. The back circuit is one line, pfets left and nfets right, mirrored
 about the well edge so that each stage of the detector sits next to the
-stages it joins. The bitcell is drawn once and placed 16 times. The 16 cells
+stages it joins. Its sources and drains drop up and its gates down, except
+in the stages after the detector, which take their gates on top, so det,
+del1 and del2 are each one track. The bitcell is drawn once and placed 16 times. The 16 cells
 share one n-well strip (98 um long), tied to VCELL by the tap rail in each
 cell. The front and back circuits have their own wells on VDDH, 1.6 um clear
 of the strip.
@@ -254,11 +256,11 @@ to its last. ``make layout`` writes
    * - Magic run that writes the GDS
      - 0.7 s
    * - DRC, Magic drc(full) and KLayout sky130A_mr.drc
-     - 4 s, no errors
+     - 5 s, no errors
    * - LVS, netgen
-     - 2 s, match
+     - 3 s, match
    * - extraction, Magic C only
-     - 2 s, 362 fF of wiring
+     - 3 s, 354 fF of wiring
    * - row_edges at one corner on the extracted row
      - 18 s CPU
 
@@ -271,16 +273,16 @@ Extracted loads, against the estimates that the schematic carried before:
      - Extracted
      - Estimated
    * - wl
-     - 38.8 fF
+     - 37.4 fF
      - 8 fF
    * - vcell (about 24 fF of it the cells' well)
-     - 87.2 fF
+     - 86.6 fF
      - 8 fF and 16 well diodes of 3.75 um2
    * - vsel, vwf, vsvf
-     - 23.1, 19.0, 20.3 fF
+     - 20.7, 18.1, 19.6 fF
      - 8 fF each
    * - det, del1, del2 in the back circuit
-     - 7.9, 5.7, 7.7 fF
+     - 5.5, 4.6, 4.9 fF
      - none
    * - q and qb of a cell
      - 4.9 and 4.6 fF
@@ -313,11 +315,11 @@ the operating point.
      - sf
      - fs
    * - ``signoff run signoff/row.toml -j 2``
-     - 12.7
-     - 14.3
-     - 9.7
-     - 9.8
-     - 14.6
+     - 13.1
+     - 14.7
+     - 10.1
+     - 10.2
+     - 15.0
 
 signoff/row.toml runs at a reltol of 1e-4, since at tt the first drawn row
 gave 27.8, 27.5 and 27.2 mV at 1e-3, 1e-4 and 1e-5. The schematic with
@@ -328,30 +330,58 @@ cell of its bench is drawn.
 
 Read access with the extracted row (open)
    The extracted loads delay the wordline. In the row_edges deck at ss, code
-   15, the far-end wordline passes half of VDDH 3.8 ns after DEC_B falls,
+   15, the far-end wordline passes half of VDDH 3.4 ns after DEC_B falls,
    against 1.2 ns on the schematic without wire loads and 1.5 ns with the
    estimated ones. Most of the difference is the detector chain in the back
-   circuit, whose weak, long devices now drive 6 to 8 fF of wiring each: it
-   returns VWF 2.1 ns after VCELL reaches 95% of VDDH, against 0.6 ns on the
+   circuit, whose weak, long devices now drive 5 to 6 fF of wiring each: it
+   returns VWF 1.8 ns after VCELL reaches 95% of VDDH, against 0.6 ns on the
    schematic. ``signoff sim signoff/sram.toml read_access --corner ss`` gives
-   7.45 ns against 6 ns (4.63 ns on the schematic without wire loads), with
-   the cells' initial data named as above. Scaling the extracted
-   capacitances in the row_edges deck shows where the time goes. The
-   detector's three nodes at 20% bring the wordline 1.03 ns earlier, the
-   feedback wires at 50% 0.36 ns, the front circuit's inner nets at 50%
-   0.32 ns, the wordline at 50% 0.12 ns and VCELL at 50% 0.05 ns. Each
-   nanosecond of wordline moves the access time by about 1.07 ns.
+   7.30 ns at code 15 and 6.80 ns at code 0, against 6 ns (4.63 ns on the
+   schematic without wire loads), with the cells' initial data named as
+   above. Scaling the extracted capacitances of an earlier drawn row in the
+   row_edges deck showed where the time goes. The detector's three nodes at
+   20% brought the wordline 1.03 ns earlier, the feedback wires at 50%
+   0.36 ns, the front circuit's inner nets at 50% 0.32 ns, the wordline at
+   50% 0.12 ns and VCELL at 50% 0.05 ns. Each nanosecond of wordline moved
+   the access time by about 1.07 ns.
 
-   Attempts, each read in the same deck: row nets as met1 tracks two slots
-   apart (4.0 ns), row nets as met3 wires 1.1 um apart (4.1 ns), the wires
-   moved clear of the cells' tracks with the back circuit drawn in one line
-   (4.2 ns), its tracks 0.92 um apart (4.0 ns), the feedback wires 3 um
-   apart (3.9 ns), and each wire trimmed to what it joins (3.8 ns). read_access at ss gave 7.75 ns
-   with the first and 7.45 ns with the last. A layout alone is unlikely to
-   recover the 1.45 ns, since even the detector nodes at 20% and every
-   wire at 50% leave the wordline at 2.4 ns, about 5.9 ns of access. The
-   detector's pull-down and delay stages were sized for the schematic's
-   unloaded nodes.
+   Attempts, each read as the wordline's half-swing time in the same deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Layout
+        - Wordline
+        - read_access at ss
+      * - row nets as met1 tracks two slots apart
+        - 4.0 ns
+        - 7.75 ns
+      * - row nets as met3 wires 1.1 um apart
+        - 4.1 ns
+        -
+      * - wires clear of the cells' tracks, back circuit in one line
+        - 4.2 ns
+        -
+      * - back circuit's tracks 0.92 um apart
+        - 4.0 ns
+        -
+      * - feedback wires 3 um apart
+        - 3.9 ns
+        - 7.54 ns
+      * - each wire trimmed to what it joins
+        - 3.8 ns
+        - 7.45 ns
+      * - detector stages with their gates on top
+        - 3.4 ns
+        - 7.30 ns
+      * - the back's wide devices split in two (not kept)
+        - 3.4 ns
+        -
+
+   A layout alone is unlikely to recover the last 1.3 ns, since even the
+   detector nodes at 20% and every wire at 50% left the wordline at 2.4 ns,
+   about 5.9 ns of access. The detector's pull-down and delay stages were
+   sized for the schematic's unloaded nodes.
 
 Decks with 1 um nfets drew their gate contacts on the diffusion
    The first GDS had 10 DRC errors (licon.5, nsdm/psdm overlap, li.3) at two
