@@ -5,17 +5,18 @@ snap internal
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root layout/placement.tcl]
 
-# front circuit, one column a gate net: name type w l drain gate source
+# front circuit, one column a gate net: name type w l drain gate source.
+# The columns follow the signal, so each net's tracks stay short.
 set front {
-  {Mselp p 0.84 0.15 sel dec_b vddh}     {Mseln n 0.42 0.15 sel dec_b vss}
   {Mupp1 p 0.84 0.15 up dec_b vddh}      {Mupn1 n 0.84 0.15 up dec_b upmid}
   {Mupp2 p 0.84 0.15 up vsvf vddh}       {Mupn2 n 0.84 0.15 upmid vsvf vss}
-  {Mhgp1 p 0.84 0.15 hg up vddh}         {Mhgn1 n 1.68 0.15 hg up hgmid}
-  {Mhgp2 p 0.84 0.15 hg lsb vddh}        {Mhgn2 n 1.68 0.15 hgmid lsb vss}
-  {Mhbp p 0.84 0.15 hgb hg vddh}         {Mhbn n 0.42 0.15 hgb hg vss}
   {Mlsp1 p 1.68 0.15 lsmid up vddh}      {Mlsn1 n 0.84 0.15 ls up vss}
   {Mlsp2 p 1.68 0.15 ls hgb lsmid}       {Mlsn2 n 0.84 0.15 ls hgb vss}
   {Mlbp p 0.84 0.15 lsb ls vddh}         {Mlbn n 0.42 0.15 lsb ls vss}
+  {}                                     {Mvsw l 2 0.15 vcell ls vddl}
+  {Mhgp2 p 0.84 0.15 hg lsb vddh}        {Mhgn2 n 1.68 0.15 hgmid lsb vss}
+  {Mhgp1 p 0.84 0.15 hg up vddh}         {Mhgn1 n 1.68 0.15 hg up hgmid}
+  {Mhbp p 0.84 0.15 hgb hg vddh}         {Mhbn n 0.42 0.15 hgb hg vss}
   {Mvsp p 0.84 0.15 vsel hg vddh}        {Mvsn n 0.42 0.15 vsel hg vss}
   {Mhdr0 h 2 0.15 vcell hg vddh}         {}
   {Mhdr1 h 2 0.15 vcell hg vddh}         {}
@@ -23,7 +24,7 @@ set front {
   {Mhdr3 h 2 0.15 vcell hg vddh}         {}
   {Mhdr4 h 2 0.15 vcell hg vddh}         {}
   {Mhdr5 h 2 0.15 vcell hg vddh}         {}
-  {}                                     {Mvsw l 2 0.15 vcell ls vddl}
+  {Mselp p 0.84 0.15 sel dec_b vddh}     {Mseln n 0.42 0.15 sel dec_b vss}
   {Mwbp1 p 0.84 0.15 wlb sel vddh}       {Mwbn1 n 0.84 0.15 wlb sel wbmid}
   {Mwbp2 p 0.84 0.15 wlb vwf vddh}       {Mwbn2 n 0.84 0.15 wbmid vwf vss}
   {Mwlp p 2 0.15 wl wlb vcell}           {Mwln n 1 0.15 wl wlb vss}
