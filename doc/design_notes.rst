@@ -256,11 +256,11 @@ to its last. ``make layout`` writes
    * - Magic run that writes the GDS
      - 0.7 s
    * - DRC, Magic drc(full) and KLayout sky130A_mr.drc
-     - 5 s, no errors
+     - 3 to 5 s, no errors
    * - LVS, netgen
-     - 3 s, match
+     - 2 s, match
    * - extraction, Magic C only
-     - 3 s, 354 fF of wiring
+     - 2 s, 349 fF of wiring
    * - row_edges at one corner on the extracted row
      - 18 s CPU
 
@@ -276,10 +276,10 @@ Extracted loads, against the estimates that the schematic carried before:
      - 37.4 fF
      - 8 fF
    * - vcell (about 24 fF of it the cells' well)
-     - 86.6 fF
+     - 88.5 fF
      - 8 fF and 16 well diodes of 3.75 um2
    * - vsel, vwf, vsvf
-     - 20.7, 18.1, 19.6 fF
+     - 18.2, 18.2, 19.9 fF
      - 8 fF each
    * - det, del1, del2 in the back circuit
      - 5.5, 4.6, 4.9 fF
@@ -315,11 +315,11 @@ the operating point.
      - sf
      - fs
    * - ``signoff run signoff/row.toml -j 2``
-     - 13.1
-     - 14.7
-     - 10.1
-     - 10.2
-     - 15.0
+     - 13.9
+     - 15.4
+     - 11.6
+     - 10.9
+     - 16.4
 
 signoff/row.toml runs at a reltol of 1e-4, since at tt the first drawn row
 gave 27.8, 27.5 and 27.2 mV at 1e-3, 1e-4 and 1e-5. The schematic with
@@ -330,13 +330,13 @@ cell of its bench is drawn.
 
 Read access with the extracted row (open)
    The extracted loads delay the wordline. In the row_edges deck at ss, code
-   15, the far-end wordline passes half of VDDH 3.4 ns after DEC_B falls,
+   15, the far-end wordline passes half of VDDH 3.36 ns after DEC_B falls,
    against 1.2 ns on the schematic without wire loads and 1.5 ns with the
    estimated ones. Most of the difference is the detector chain in the back
    circuit, whose weak, long devices now drive 5 to 6 fF of wiring each: it
    returns VWF 1.8 ns after VCELL reaches 95% of VDDH, against 0.6 ns on the
    schematic. ``signoff sim signoff/sram.toml read_access --corner ss`` gives
-   7.30 ns at code 15 and 6.80 ns at code 0, against 6 ns (4.63 ns on the
+   7.02 ns at code 0 and 6.90 ns at code 15, against 6 ns (4.63 ns on the
    schematic without wire loads), with the cells' initial data named as
    above. Scaling the extracted capacitances of an earlier drawn row in the
    row_edges deck showed where the time goes. The detector's three nodes at
@@ -377,8 +377,11 @@ Read access with the extracted row (open)
       * - the back's wide devices split in two (not kept)
         - 3.4 ns
         -
+      * - the front circuit's columns in signal order
+        - 3.4 ns
+        - 7.02 ns
 
-   A layout alone is unlikely to recover the last 1.3 ns, since even the
+   A layout alone is unlikely to recover the last 1.0 ns, since even the
    detector nodes at 20% and every wire at 50% left the wordline at 2.4 ns,
    about 5.9 ns of access. The detector's pull-down and delay stages were
    sized for the schematic's unloaded nodes.
