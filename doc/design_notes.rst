@@ -231,9 +231,9 @@ leave room. The back circuit is one line, pfets left and nfets right, mirrored
 about the well edge so that each stage of the detector sits next to the
 stages it joins. Its sources and drains drop up and its gates down, except
 in the stages after the detector, which take their gates on top, so det,
-del1 and del2 are each one track. The bitcell is drawn once and placed 16 times. The 16 cells
-share one n-well strip (98 um long), tied to VCELL by the tap rail in each
-cell. The front and back circuits have their own wells on VDDH, 1.6 um clear
+del1 and del2 are each one track. The bitcell is drawn once and placed 16
+times. The 16 cells share one n-well strip (98 um long), tied to VCELL by the
+tap rail in each cell. The front and back circuits have their own wells on VDDH, 1.6 um clear
 of the strip.
 
 The nets that run the whole row (vss, wl, vcell, vddh, vsel, vwf and vsvf) are
@@ -241,8 +241,8 @@ met3 wires. Over the cells, ground lies under the cells, the wordline just
 above the access gates and VCELL over the pull-ups, where the cells' own
 tracks are not. VDDH lies above the cells and shields VCELL from the three
 feedback wires, which are 3 um apart. Each wire runs only from its first via
-to its last. ``make layout`` writes
-``build/gds/sram_row.gds`` and ``make picture`` draws ``doc/sram_row.png``.
+to its last. ``make layout`` writes ``build/gds/sram_row.gds`` and ``make
+picture`` draws ``doc/sram_row.png``.
 
 .. list-table::
    :header-rows: 1
@@ -337,8 +337,10 @@ Read access with the extracted row (open)
    returns VWF 1.8 ns after VCELL reaches 95% of VDDH, against 0.6 ns on the
    schematic. ``signoff sim signoff/sram.toml read_access --corner ss`` gives
    7.02 ns at code 0 and 6.90 ns at code 15, against 6 ns (4.63 ns on the
-   schematic without wire loads), with the cells' initial data named as
-   above. Scaling the extracted capacitances of an earlier drawn row in the
+   schematic without wire loads). These runs had the macro deck writer in
+   ``hagstone/macro.py`` name the cells' initial data as above, a change that
+   is not in this revision. Without it the deck's ``.ic`` lines are ignored
+   and the bench stops with no DOUT rise. Scaling the extracted capacitances of an earlier drawn row in the
    row_edges deck showed where the time goes. The detector's three nodes at
    20% brought the wordline 1.03 ns earlier, the feedback wires at 50%
    0.36 ns, the front circuit's inner nets at 50% 0.32 ns, the wordline at
