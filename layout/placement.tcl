@@ -60,7 +60,7 @@ proc half_width {column} {
   return $half
 }
 
-# Pins as {net x channel device offset}; y follows once the channels are sized
+# Pins as {net x channel device}; their heights follow once the channels are sized
 proc column_pins {columns left} {
   set pins {}
   set gaps {}
