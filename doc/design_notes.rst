@@ -372,3 +372,218 @@ Controller locks above the bench's own search (open)
    search lock of 9. The reads through the sense amplifiers fail before the
    canary's static limit. The cause is not yet found, and the project row
    calibration_agrees holds it open.
+
+Drawn row
+---------
+
+sram_row is drawn in Magic by ``layout/sram_row.tcl``, with the device
+columns, tracks and drops in ``layout/placement.tcl``. Every transistor is the
+kit's generator (``magic::gencell``) at its schematic size, except that the
+12 um header is drawn as six 2 um devices side by side, which LVS merges.
+
+The front circuit and the bitcell are stacked blocks: a channel of met1
+tracks under a ground tap rail, the nfets, a channel for the gates, the pfets
+under their n-tap rail, and a channel on top. A pfet sits above the nfet that
+shares its gate. Every pin drops in met2 to its net's track, and one met2 drop
+per net joins its tracks, rails and row wire in the gap beside a column.
+Tracks are packed per block, so two nets share a slot where their spans
+leave room. The back circuit is one line, pfets left and nfets right, mirrored
+about the well edge so that each stage of the detector sits next to the
+stages it joins. Its sources and drains drop up and its gates down, except
+in the stages after the detector, which take their gates on top, so det,
+del1 and del2 are each one track. The bitcell is drawn once and placed 16
+times. The 16 cells share one n-well strip (98 um long), tied to VCELL by the
+tap rail in each cell. The front and back circuits have their own wells on VDDH, 1.6 um clear
+of the strip.
+
+The nets that run the whole row (vss, wl, vcell, vddh, vsel, vwf and vsvf) are
+met3 wires. Over the cells, ground lies under the cells, the wordline just
+above the access gates and VCELL over the pull-ups, where the cells' own
+tracks are not. VDDH lies above the cells and shields VCELL from the three
+feedback wires, which are 3 um apart. Each wire runs only from its first via
+to its last. ``make layout`` writes ``build/gds/sram_row.gds`` and ``make
+picture`` draws ``doc/sram_row.png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Figure
+   * - size
+     - 146.6 x 17.6 um (signoff's area figure 2640 um2)
+   * - devices
+     - 140 (96 in the cells, 33 in the front, 11 in the back)
+   * - Magic run that writes the GDS
+     - 0.7 s
+   * - DRC, Magic drc(full) and KLayout sky130A_mr.drc
+     - 3 to 5 s, no errors
+   * - LVS, netgen
+     - 2 s, match
+   * - extraction, Magic C only
+     - 2 s, 349 fF of wiring
+   * - row_edges at one corner on the extracted row
+     - 18 s CPU
+
+Extracted loads, against the estimates that the schematic carried before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Estimated
+   * - wl
+     - 37.4 fF
+     - 8 fF
+   * - vcell (about 24 fF of it the cells' well)
+     - 88.5 fF
+     - 8 fF and 16 well diodes of 3.75 um2
+   * - vsel, vwf, vsvf
+     - 18.2, 18.2, 19.9 fF
+     - 8 fF each
+   * - det, del1, del2 in the back circuit
+     - 5.5, 4.6, 4.9 fF
+     - none
+   * - q and qb of a cell
+     - 4.9 and 4.6 fF
+     - none
+
+Magic extracts the n-well as a plain area capacitance to the substrate (120
+aF/um2 in the kit's tech file), not as a diode. The diode cannot stay in the
+schematic either, because LVS then finds one device more in the schematic
+than in the layout and leaves vcell unmatched. So the drawn row's schematic has
+no well diode, and the well is simulated as that linear capacitance. Its
+reverse leakage is not simulated.
+
+The extracted netlist names the cell nodes after the schematic with the
+hierarchy flattened: ``xcell5/q`` becomes ``xcell5_q``. A bench probes
+``v(xmacro.xrow5.wl)`` and ``v(xmacro.xrow5.vcell)`` as before, but a cell node
+is ``v(xmacro.xrow5.xcell3_q)`` and ``v(xmacro.xrow5.xcell3_qb)``. signoff
+rewrites ``xrow.xcell3.q`` itself only in a plain deck that instantiates
+sram_row at its top level. In a macro deck, and in the decks that a command
+bench writes, the flattened name must be written out, because ngspice ignores
+``.ic`` on the old name with only a warning, and the cell then starts from
+the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row_edges wl_lead_mv, extracted row, reltol 1e-4
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - ``signoff run signoff/row.toml -j 2``
+     - 13.9
+     - 15.4
+     - 11.6
+     - 10.9
+     - 16.4
+
+signoff/row.toml runs at a reltol of 1e-4, since at tt the first drawn row
+gave 27.8, 27.5 and 27.2 mV at 1e-3, 1e-4 and 1e-5. The schematic with
+estimated loads gave 5.8 to 20.3 mV. The row stays open in kind analog,
+because row_edges drives the row through the decoder, precharge and
+generator, which are not drawn, and a row is judged there only when every
+cell of its bench is drawn.
+
+Read access with the extracted row (open)
+   The extracted loads delay the wordline. In the row_edges deck at ss, code
+   15, the far-end wordline passes half of VDDH 3.36 ns after DEC_B falls,
+   against 1.2 ns on the schematic without wire loads and 1.5 ns with the
+   estimated ones. Most of the difference is the detector chain in the back
+   circuit, whose weak, long devices now drive 5 to 6 fF of wiring each: it
+   returns VWF 1.8 ns after VCELL reaches 95% of VDDH, against 0.6 ns on the
+   schematic. ``signoff sim signoff/sram.toml read_access --corner ss`` gives
+   7.02 ns at code 0 and 6.90 ns at code 15, against 6 ns (4.63 ns on the
+   schematic without wire loads). These runs had the macro deck writer in
+   ``hagstone/macro.py`` name the cells' initial data as above, a change that
+   is not in this revision. Without it the deck's ``.ic`` lines are ignored
+   and the bench stops with no DOUT rise. Scaling the extracted capacitances of an earlier drawn row in the
+   row_edges deck showed where the time goes. The detector's three nodes at
+   20% brought the wordline 1.03 ns earlier, the feedback wires at 50%
+   0.36 ns, the front circuit's inner nets at 50% 0.32 ns, the wordline at
+   50% 0.12 ns and VCELL at 50% 0.05 ns. Each nanosecond of wordline moved
+   the access time by about 1.07 ns.
+
+   Attempts, each read as the wordline's half-swing time in the same deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Layout
+        - Wordline
+        - read_access at ss
+      * - row nets as met1 tracks two slots apart
+        - 4.0 ns
+        - 7.75 ns
+      * - row nets as met3 wires 1.1 um apart
+        - 4.1 ns
+        -
+      * - wires clear of the cells' tracks, back circuit in one line
+        - 4.2 ns
+        -
+      * - back circuit's tracks 0.92 um apart
+        - 4.0 ns
+        -
+      * - feedback wires 3 um apart
+        - 3.9 ns
+        - 7.54 ns
+      * - each wire trimmed to what it joins
+        - 3.8 ns
+        - 7.45 ns
+      * - detector stages with their gates on top
+        - 3.4 ns
+        - 7.30 ns
+      * - the back's wide devices split in two (not kept)
+        - 3.4 ns
+        -
+      * - the front circuit's columns in signal order
+        - 3.4 ns
+        - 7.02 ns
+
+   A layout alone is unlikely to recover the last 1.0 ns, since even the
+   detector nodes at 20% and every wire at 50% left the wordline at 2.4 ns,
+   about 5.9 ns of access. The detector's pull-down and delay stages were
+   sized for the schematic's unloaded nodes.
+
+Decks with 1 um nfets drew their gate contacts on the diffusion
+   The first GDS had 10 DRC errors (licon.5, nsdm/psdm overlap, li.3) at two
+   devices only, both 1 um nfets. Tcl's ``expr`` divided the integer width 1
+   by 2 to 0, so the gate contact landed half a width too low. Widths are now
+   divided by 2.0.
+
+Via at the end of a block's rail
+   A joining drop fell on the block's edge, where its rail or track ended,
+   and its via had no met1 beyond it (via.5a). The ground rails now stop short
+   of the neighbouring block and their met1 reaches 0.2 um past the edge of a
+   cell.
+
+Feedback wires coupled to each other
+   With the row nets as met1 tracks 0.2 um apart, the first extraction had
+   16.7 fF between vwf and vsvf and 15.9 fF between vsel and wl, against about
+   40 fF on each net, so one wire's edge would have moved the other by a third
+   of its swing. Two empty slots between them cut both below 6 fF, and as met3
+   wires 3 um apart the largest coupling among them is below 5 fF.
+
+Gates dropped across their own device
+   The first met3 version let every gate net with a row wire drop straight to
+   the wire. Where the wire lay on the far side of the device, the drop ran
+   beside the device's source and drain drops and shorted them (340 met2.2
+   errors and an LVS mismatch with vcell on vddh). Only the wordline over the
+   cells drops straight now.
+
+Rails of different heights
+   A block's ground rail at its own height ran up to the first cell's nfet
+   (diff/tap.3). The rails of the front and back now stop at half their margin.
+
+Well diode kept in the schematic
+   With the 16 pd2nw diodes left in sram_row, LVS failed with one diode in the
+   schematic and none in the layout. They are dropped, as above.
+
+Long drops on the cell nodes
+   The cells' bottom tracks first lay at the bottom of a channel sized for
+   the front circuit, 6 um below the ground rail, and q and qb carried 6.8
+   and 8.3 fF. Tracks now start next to the rails and are packed per block,
+   which gives 4.9 and 4.6 fF.
