@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hagstone import calibration, canary, ngspice  # noqa: E402
+from hagstone import calibration, canary, macro, ngspice  # noqa: E402
 from hagstone.measure import lost_cells  # noqa: E402
 from hagstone.table import read_table  # noqa: E402
 
@@ -43,14 +43,15 @@ def supplies(group, dormant):
     return lines
 
 
-def cell_name(group, column, dormant):
-    if dormant:
-        return f"x{group}.xcell{column}"
-    return f"xcell_{group}_{column}"
+def cell_node(group, column, side, drawn):
+    """A stored bit's node; drawn is None in the flat deck of bare bitcells."""
+    if drawn is None:
+        return f"xcell_{group}_{column}.{side}"
+    return macro.cell_node(f"x{group}", column, side, drawn and group != "canary")
 
 
-def cell_vectors(dormant):
-    return [f"v({cell_name(g, c, dormant)}.{side})"
+def cell_vectors(drawn):
+    return [f"v({cell_node(g, c, side, drawn)})"
             for g in GROUPS for c in range(COLUMNS) for side in ("q", "qb")]
 
 
@@ -58,7 +59,6 @@ def cell_names():
     return [f"{side}_{g}_{c}" for g in GROUPS for c in range(COLUMNS) for side in ("q", "qb")]
 
 
-HEADER = "xfront.xmhdr.msky130_fd_pr__pfet_01v8_hvt"
 TERMINALS = ("id", "ibd", "ibs")
 
 
@@ -66,32 +66,40 @@ def kinds(dormant):
     return ("array", "bitlines", "vddl") if dormant else ("array", "bitlines")
 
 
-def current_vectors(dormant):
+def headers(netlist):
+    """Header device paths of each group; the canary row is never drawn."""
+    ordinary = macro.row_headers(netlist)
+    return {g: [macro.HEADER] if g == "canary" else ordinary for g in GROUPS}
+
+
+def current_vectors(dormant, devices):
     vectors = [f"i(v{kind}_{g})" for g in GROUPS for kind in kinds(dormant)]
     if dormant:
-        vectors += [f"@m.x{g}.{HEADER}[{terminal}]" for g in GROUPS for terminal in TERMINALS]
+        vectors += [f"@m.x{g}.{path}[{terminal}]" for g in GROUPS
+                    for path in devices[g] for terminal in TERMINALS]
     return vectors
 
 
-def current_names(dormant):
+def current_names(dormant, devices):
     names = [f"{kind}_{g}" for g in GROUPS for kind in kinds(dormant)]
     if dormant:
-        names += [f"header_{terminal}_{g}" for g in GROUPS for terminal in TERMINALS]
+        names += [f"header_{terminal}_{g}_{k}" for g in GROUPS
+                  for k in range(len(devices[g])) for terminal in TERMINALS]
     return names
 
 
-def initial(high, dormant):
+def initial(high, drawn):
     # A .nodeset let every dormant cell fall to its metastable point, so q is
     # held with an .ic and lost_cells checks the data after the run.
     lines = []
     for g, row in GROUPS.items():
         for c in range(COLUMNS):
-            lines.append(f".ic v({cell_name(g, c, dormant)}.q)={high * stored_bit(row, c):.3f}\n")
+            lines.append(f".ic v({cell_node(g, c, 'q', drawn)})={high * stored_bit(row, c):.3f}\n")
     return "".join(lines)
 
 
-def ending(currents, dormant, name):
-    vectors = " ".join(currents + cell_vectors(dormant))
+def ending(currents, drawn, name):
+    vectors = " ".join(currents + cell_vectors(drawn))
     return (f".save {vectors}\n.tran 20n {SETTLE:g} 0 100n\n.control\nrun\n"
             f"wrdata {name}.txt {vectors}\n.endc\n.end\n")
 
@@ -114,8 +122,9 @@ def dormant_deck(environment, code, gmin):
     text.append(f"Xcanary dec_b cal {bitlines('canary')} wla vddh_canary vddl_canary 0 canary_row\n")
     text.append("Rcal 0 cal 10k\n")
     text.append(supplies("canary", True))
-    text.append(initial(calibration.code_volts(code), True))
-    text.append(ending(current_vectors(True) + ["v(vddl)"], True, "dormant"))
+    drawn = macro.drawn_row(environment.netlist)
+    text.append(initial(calibration.code_volts(code), drawn))
+    text.append(ending(current_vectors(True, headers(environment.netlist)) + ["v(vddl)"], drawn, "dormant"))
     return "".join(text)
 
 
@@ -128,10 +137,10 @@ def flat_deck(environment, gmin):
         cell = "canary_cell" if g == "canary" else "bitcell"
         text.append(f"\n* {g} row\n")
         for c in range(COLUMNS):
-            text.append(f"X{cell_name(g, c, False)[1:]} bl{c}_{g} blb{c}_{g} 0 vddh_{g} vddh_{g} 0 {cell}\n")
+            text.append(f"Xcell_{g}_{c} bl{c}_{g} blb{c}_{g} 0 vddh_{g} vddh_{g} 0 {cell}\n")
         text.append(supplies(g, False))
-    text.append(initial(vdd, False))
-    text.append(ending(current_vectors(False), False, "flat"))
+    text.append(initial(vdd, None))
+    text.append(ending(current_vectors(False, None), None, "flat"))
     return "".join(text)
 
 
@@ -168,14 +177,15 @@ def cut(environment, code, gmin, folder):
     """Leakage cut in percent, with the currents behind it."""
     ngspice.run(dormant_deck(environment, code, gmin), "dormant", folder)
     ngspice.run(flat_deck(environment, gmin), "flat", folder)
-    dormant = checked(folder, "dormant", current_names(True) + ["vddl_volts"])
-    flat = checked(folder, "flat", current_names(False))
+    devices = headers(environment.netlist)
+    dormant = checked(folder, "dormant", current_names(True, devices) + ["vddl_volts"])
+    flat = checked(folder, "flat", current_names(False, devices))
 
     # An off header passes its channel current and its junction currents
     # from the n-well, all from VDDH into VCELL. The rest of what a row draws
     # from VDDH is its front and back logic, which is periphery.
-    header = sum(WEIGHTS[g] * abs(settled(dormant, f"header_{terminal}_{g}"))
-                 for g in GROUPS for terminal in TERMINALS)
+    header = sum(WEIGHTS[g] * abs(settled(dormant, f"header_{terminal}_{g}_{k}"))
+                 for g in GROUPS for k in range(len(devices[g])) for terminal in TERMINALS)
     periphery = array_total(dormant, "array") - header
 
     # Current that the rows push into VDDL came through the headers and is

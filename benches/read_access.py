@@ -26,12 +26,13 @@ def stored():
     return initial
 
 
-def cell_nodes():
+def cell_nodes(drawn):
     nodes = []
     for row in range(macro.ROWS):
         for column in range(macro.COLUMNS):
             for side in ("q", "qb"):
-                nodes.append((f"xrow{row}.{side}{column}", f"v(xmacro.xrow{row}.xcell{column}.{side})"))
+                nodes.append((f"xrow{row}.{side}{column}",
+                              f"v({macro.cell_node(f'xmacro.xrow{row}', column, side, drawn)})"))
     return nodes
 
 
@@ -49,10 +50,11 @@ def access_time(environment, code):
     cycles += [dict(cen=0, we=0, canary=0, a=OTHER, din=0), dict(cen=0, we=0, canary=0, a=ROW, din=0)]
     edge = macro.rise_time(IDLE + 1)
     folder = environment.folder / f"code{code}"
+    nodes = cell_nodes(macro.drawn_row(environment.netlist))
     text = macro.deck(environment, code, cycles, f"read access at code {code}", initial=initial,
-                      extra_nodes=cell_nodes(), reltol=RELTOL, stop=edge + TAIL)
+                      extra_nodes=nodes, reltol=RELTOL, stop=edge + TAIL)
     ngspice.run(text, "read", folder)
-    table = macro.waves(folder, cell_nodes())
+    table = macro.waves(folder, nodes)
 
     lost = lost_cells(initial, levels_at(table, initial, macro.START - 10e-9))
     if lost:

@@ -1,4 +1,7 @@
 """Decks of the whole macro driven through kit inverters."""
+import re
+from pathlib import Path
+
 import numpy as np
 
 from . import calibration, stimulus
@@ -13,6 +16,7 @@ START = 300e-9
 LEAD = 50e-9
 SAMPLE = 90e-9
 DOUT_FF = 15
+HEADER = "xfront.xmhdr.msky130_fd_pr__pfet_01v8_hvt"
 MAX_STEP = 20e-9
 LOW_SHARE = 0.2
 HIGH_SHARE = 0.8
@@ -27,6 +31,35 @@ def ports():
 
 def row_names():
     return [f"xrow{r}" for r in range(ROWS)] + ["xcanary"]
+
+
+def drawn_row(netlist):
+    """True when the netlist's sram_row is a flat extraction, whose cell nodes read xcell0_q."""
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(r"^\.subckt sram_row\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise ValueError(f"{netlist} defines no sram_row")
+    return re.search(r"\bxcell\d+_qb?\b", match.group(1)) is not None
+
+
+def row_headers(netlist):
+    """Paths of the header devices inside one sram_row, schematic or extracted."""
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(r"^\.subckt sram_row\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise ValueError(f"{netlist} defines no sram_row")
+    if not drawn_row(netlist):
+        return [HEADER]
+    found = re.findall(r"^(x\S+)\s.*\bsky130_fd_pr__pfet_01v8_hvt\b", match.group(1), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise ValueError(f"{netlist}: the extracted sram_row has no header device")
+    return [f"{name.lower()}.msky130_fd_pr__pfet_01v8_hvt" for name in found]
+
+
+def cell_node(row_path, column, side, drawn):
+    """Node of a stored bit; the extraction flattens xcell0/q into xcell0_q."""
+    separator = "_" if drawn else "."
+    return f"{row_path}.xcell{column}{separator}{side}"
 
 
 def deck(environment, code, cycles, title, initial=None, extra_nodes=(), gmin=None,
@@ -88,9 +121,13 @@ def deck(environment, code, cycles, title, initial=None, extra_nodes=(), gmin=No
         # only q is held; the caller checks the data after the operating point.
         lines.append("\n* stored data\n")
         low = calibration.code_volts(code)
+        drawn = drawn_row(environment.netlist)
         for (r, c), bit in sorted(initial.items()):
-            row = "xcanary" if r == ROWS else f"xrow{r}"
-            lines.append(f".ic v(xmacro.{row}.xcell{c}.q)={low * bit:.3f}\n")
+            if r == ROWS:
+                node = cell_node("xmacro.xcanary", c, "q", drawn=False)
+            else:
+                node = cell_node(f"xmacro.xrow{r}", c, "q", drawn)
+            lines.append(f".ic v({node})={low * bit:.3f}\n")
 
     vectors = " ".join(node for _, node in nodes(extra_nodes))
     lines.append(f"\n.save {vectors}\n")

@@ -110,3 +110,51 @@ def test_settled_lead_keeps_the_rerun_when_it_is_worse():
     lead, shift = macro.settled_lead(0.020, 0.025, 0.021)
     assert shift == 0.0
     assert lead == pytest.approx(0.021)
+
+
+SCHEMATIC_ROW = """.subckt sram_row dec_b wla vddh vddl vss
+Xfront dec_b vwf vsvf vsel vcell wl vddh vddl vss row_front
+Xcell0 bl0 blb0 wl vcell vcell vss bitcell
+.ends sram_row
+"""
+
+EXTRACTED_ROW = """.subckt sram_row dec_b wla vddh vddl vss
+X0 xcell0_qb wl blb0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X20 vddh xfront_hg vcell vddh sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
+X7 vddh xfront_sel xfront_wlb vddh sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X28 vddh xfront_hg vcell vddh sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15
+.ends
+.subckt other a b
+X99 a b a a sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+"""
+
+
+def netlist(cases, name, text):
+    path = cases / name
+    path.write_text(text)
+    return path
+
+
+def test_schematic_row_keeps_hierarchical_names(cases):
+    path = netlist(cases, "row_schematic.spice", SCHEMATIC_ROW)
+    assert not macro.drawn_row(path)
+    assert macro.cell_node("xmacro.xrow3", 5, "qb", False) == "xmacro.xrow3.xcell5.qb"
+    assert macro.row_headers(path) == [macro.HEADER]
+
+
+def test_extracted_row_names_and_headers(cases):
+    path = netlist(cases, "row_extracted.spice", EXTRACTED_ROW)
+    assert macro.drawn_row(path)
+    assert macro.cell_node("xmacro.xrow3", 5, "q", True) == "xmacro.xrow3.xcell5_q"
+    # only the hvt devices of sram_row, in netlist order, not those of another cell
+    assert macro.row_headers(path) == ["x20.msky130_fd_pr__pfet_01v8_hvt",
+                                       "x28.msky130_fd_pr__pfet_01v8_hvt"]
+
+
+def test_netlist_without_row_fails(cases):
+    path = netlist(cases, "no_row.spice", ".subckt other a b\n.ends\n")
+    with pytest.raises(ValueError):
+        macro.drawn_row(path)
+    with pytest.raises(FileNotFoundError):
+        macro.drawn_row(cases / "missing.spice")
