@@ -1,104 +1,58 @@
-row_edges for the drawn row alone: sram_row with its decoder drive and the generator, codes 15 and 0
+row_edges on the drawn row alone: sram_row between kit devices, codes 15 and 0
 .include cells/sram_row.spice
 .param code=15
+.param vddl_code={0.3 + code * 0.4 / 15}
 .option klu reltol=1e-4
+
+* bitline load, precharge pair and equaliser as in the columns
+.subckt bitline_load bl blb pre_b vddh
+XPBL bl pre_b vddh vddh sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPBLB blb pre_b vddh vddh sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPEQ bl pre_b blb vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cbl bl 0 60f
+Cblb blb 0 60f
+.ends bitline_load
+
 Vvddh vddh 0 {vdd}
-Vvref vref_source 0 1.2
-Rvref vref_source vref 1k
 
-* code bits through 1 kOhm
-Vcode0 code0_source 0 {vdd*(code-2*floor(code/2))}
-Vcode1 code1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vcode2 code2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vcode3 code3_source 0 {vdd*floor(code/8)}
-Rcode0 code0_source code0 1k
-Rcode1 code1_source code1 1k
-Rcode2 code2_source code2 1k
-Rcode3 code3_source code3 1k
-Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen
+* VDDL as the generator presents it: its 12 kOhm closed-loop output and 10 pF
+* Kind analog judges the row only with drawn or kit parts around it, so the
+* schematic generator is replaced here. The macro's row_edges keeps it.
+Vvddl vddl_source 0 {vddl_code}
+Rvddl vddl_source vddl 12k
+Xcap0 vddl 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+Xcap1 vddl 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+Xcap2 vddl 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+Xcap3 vddl 0 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
-* access window, row 5 from 20 to 40 ns
-Vwindow window_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd})
-Xwindow window_in 0 0 vddh vddh en sky130_fd_sc_hd__inv_2
-Raddress0 vddh a0 10k
-Raddress1 0 a1 10k
-Raddress2 vddh a2 10k
-Raddress3 0 a3 10k
-Rcanary 0 canary_select 10k
-Xdecoder a0 a1 a2 a3 canary_select en dec_b0 dec_b1 dec_b2 dec_b3 dec_b4 dec_b5 dec_b6 dec_b7 dec_b8 dec_b9 dec_b10 dec_b11 dec_b12 dec_b13 dec_b14 dec_b15 dec_bc vddh 0 decoder
-Cdec0 dec_b0 0 5f
-Cdec1 dec_b1 0 5f
-Cdec2 dec_b2 0 5f
-Cdec3 dec_b3 0 5f
-Cdec4 dec_b4 0 5f
-Cdec6 dec_b6 0 5f
-Cdec7 dec_b7 0 5f
-Cdec8 dec_b8 0 5f
-Cdec9 dec_b9 0 5f
-Cdec10 dec_b10 0 5f
-Cdec11 dec_b11 0 5f
-Cdec12 dec_b12 0 5f
-Cdec13 dec_b13 0 5f
-Cdec14 dec_b14 0 5f
-Cdec15 dec_b15 0 5f
-Cdecc dec_bc 0 5f
+* select, 20 to 40 ns, through a kit inverter of about the decoder's drive
+Vselect select_in 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)
+Xselect select_in 0 0 vddh vddh dec_b sky130_fd_sc_hd__inv_2
 
-* the row under test
-Xrow dec_b5 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl 0 sram_row
+* row under test
+Xrow dec_b bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl 0 sram_row
 Rwla vddh wla 100k
 Cwla wla 0 15f
 
-* precharge off from just before the window until the wordline is off
+* precharge off from just before the select until the wordline is off
 Vprecharge precharge_in 0 pwl(0 {vdd} 19.5n {vdd} 19.6n 0 45n 0 45.1n {vdd})
 Xprecharge_driver precharge_in 0 0 vddh vddh pre_b sky130_fd_sc_hd__inv_4
-Xprecharge0 bl0 blb0 pre_b vddh precharge
-Cbl0 bl0 0 60f
-Cblb0 blb0 0 60f
-Xprecharge1 bl1 blb1 pre_b vddh precharge
-Cbl1 bl1 0 60f
-Cblb1 blb1 0 60f
-Xprecharge2 bl2 blb2 pre_b vddh precharge
-Cbl2 bl2 0 60f
-Cblb2 blb2 0 60f
-Xprecharge3 bl3 blb3 pre_b vddh precharge
-Cbl3 bl3 0 60f
-Cblb3 blb3 0 60f
-Xprecharge4 bl4 blb4 pre_b vddh precharge
-Cbl4 bl4 0 60f
-Cblb4 blb4 0 60f
-Xprecharge5 bl5 blb5 pre_b vddh precharge
-Cbl5 bl5 0 60f
-Cblb5 blb5 0 60f
-Xprecharge6 bl6 blb6 pre_b vddh precharge
-Cbl6 bl6 0 60f
-Cblb6 blb6 0 60f
-Xprecharge7 bl7 blb7 pre_b vddh precharge
-Cbl7 bl7 0 60f
-Cblb7 blb7 0 60f
-Xprecharge8 bl8 blb8 pre_b vddh precharge
-Cbl8 bl8 0 60f
-Cblb8 blb8 0 60f
-Xprecharge9 bl9 blb9 pre_b vddh precharge
-Cbl9 bl9 0 60f
-Cblb9 blb9 0 60f
-Xprecharge10 bl10 blb10 pre_b vddh precharge
-Cbl10 bl10 0 60f
-Cblb10 blb10 0 60f
-Xprecharge11 bl11 blb11 pre_b vddh precharge
-Cbl11 bl11 0 60f
-Cblb11 blb11 0 60f
-Xprecharge12 bl12 blb12 pre_b vddh precharge
-Cbl12 bl12 0 60f
-Cblb12 blb12 0 60f
-Xprecharge13 bl13 blb13 pre_b vddh precharge
-Cbl13 bl13 0 60f
-Cblb13 blb13 0 60f
-Xprecharge14 bl14 blb14 pre_b vddh precharge
-Cbl14 bl14 0 60f
-Cblb14 blb14 0 60f
-Xprecharge15 bl15 blb15 pre_b vddh precharge
-Cbl15 bl15 0 60f
-Cblb15 blb15 0 60f
+Xload0 bl0 blb0 pre_b vddh bitline_load
+Xload1 bl1 blb1 pre_b vddh bitline_load
+Xload2 bl2 blb2 pre_b vddh bitline_load
+Xload3 bl3 blb3 pre_b vddh bitline_load
+Xload4 bl4 blb4 pre_b vddh bitline_load
+Xload5 bl5 blb5 pre_b vddh bitline_load
+Xload6 bl6 blb6 pre_b vddh bitline_load
+Xload7 bl7 blb7 pre_b vddh bitline_load
+Xload8 bl8 blb8 pre_b vddh bitline_load
+Xload9 bl9 blb9 pre_b vddh bitline_load
+Xload10 bl10 blb10 pre_b vddh bitline_load
+Xload11 bl11 blb11 pre_b vddh bitline_load
+Xload12 bl12 blb12 pre_b vddh bitline_load
+Xload13 bl13 blb13 pre_b vddh bitline_load
+Xload14 bl14 blb14 pre_b vddh bitline_load
+Xload15 bl15 blb15 pre_b vddh bitline_load
 
 * stored data, checkerboard
 .ic v(xrow.xcell0.q)=0.0 v(xrow.xcell0.qb)=0.3
@@ -128,7 +82,8 @@ foreach code 15 0
   run
   let lead = v(xrow.wl) - v(xrow.vcell)
   meas tran lead_max max lead from=15e-9 to=55e-9
-  echo "code $code: lead $&lead_max V"
+  meas tran wl_top max v(xrow.wl) from=20e-9 to=40e-9
+  echo "code $code: lead $&lead_max V, far wordline top $&wl_top V"
   if lead_max > worst_lead
     let worst_lead = lead_max
   end
