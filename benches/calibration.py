@@ -4,11 +4,17 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hagstone import canary, ngspice  # noqa: E402
+from hagstone import canary, ngspice, stimulus  # noqa: E402
+from hagstone.table import read_table  # noqa: E402
 
 FIGURES = ("lock_cycles", "locked", "cal_error", "locked_code", "flip_code", "vddl_locked")
+PERIOD = 1e-6
+FIRST_EDGE = 0.5e-6
+CYCLES = 204
 
 
 def read_figures(log):
@@ -22,6 +28,32 @@ def read_figures(log):
     return found
 
 
+def clock_source(vdd):
+    """PWL of the clock inverter's input, so the macro's clock rises at 0.5 us plus whole periods."""
+    points = [(t, vdd - v) for t, v in stimulus.clock(PERIOD, PERIOD / 2, FIRST_EDGE, CYCLES, vdd)]
+    points[0] = (0.0, vdd)
+    return stimulus.pwl("clk", "clk_source", points)
+
+
+def rising(time, values, level):
+    """Times at which values rise through level, interpolated."""
+    above = values > level
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def access_counts(table, vdd):
+    """Accesses requested (cen low at a rising clock edge) and access windows the macro opened."""
+    time = table["time"]
+    edges = rising(time, table["clk"], vdd / 2)
+    if edges.size == 0:
+        raise ngspice.SimulationError("calibration: the clock never rises")
+    requests = int(np.sum(np.interp(edges, time, table["cen"]) < vdd / 2))
+    windows = rising(time, table["en"], vdd / 2).size
+    return requests, windows
+
+
 def main():
     environment = ngspice.Environment()
     vvp = environment.root / "build" / "rtl" / "cal_bench.vvp"
@@ -29,20 +61,30 @@ def main():
         raise ngspice.SimulationError(f"{vvp} is missing; run make rtl")
     deck = (environment.root / "benches" / "calibration.sp").read_text()
     title, body = deck.split("\n", 1)
-    body = body.replace("$ROOT", str(environment.root))
+    body = body.replace("$ROOT", str(environment.root)).replace("$CLOCK\n", clock_source(environment.vdd))
     text = f"{title}\n{environment.includes()}{body}"
-    log = ngspice.run(text, "calibration", environment.folder / "controller")
+    folder = environment.folder / "controller"
+    log = ngspice.run(text, "calibration", folder)
     figures = read_figures(log)
-    search = canary.search(environment, environment.folder / "search")
-
-    code = int(round(figures["locked_code"]))
+    requests, windows = access_counts(read_table(folder / "access", ["clk", "cen", "en", "cal"]),
+                                      environment.vdd)
     for name in ("lock_cycles", "locked", "cal_error", "locked_code", "flip_code"):
         print(f"{name} = {int(round(figures[name]))}")
     print(f"vddl_locked_v = {figures['vddl_locked']:.4f}")
+    print(f"access_requests = {requests}")
+    print(f"access_windows = {windows}")
+    if requests != windows:
+        raise ngspice.SimulationError(f"calibration: {windows} access windows against {requests} requests")
+
+    search = canary.search(environment, environment.folder / "search")
+    code = int(round(figures["locked_code"]))
     print(f"search_locked_code = {search['locked_code']}")
     print(f"search_flip_code = {search['flip_code']}")
     print(f"code_mismatch = {abs(code - search['locked_code'])}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ngspice.SimulationError as error:
+        sys.exit(str(error))

@@ -7,7 +7,9 @@ Vref vref_source 0 1.2
 Rref vref_source vref 1k
 
 * 1 MHz clock through a kit inverter, rising edges at 0.5 us plus whole microseconds
-Vclk clk_source 0 pulse({vdd} 0 0.5u 100p 100p 0.4999u 1u)
+* The clock is a PWL written by the bench, because a PULSE source can lose the breakpoint at
+* the end of an edge and step over it.
+$CLOCK
 Xclkinv clk_source vss vss vddh vddh clk sky130_fd_sc_hd__inv_2
 
 * reset released between two clock edges
@@ -24,12 +26,12 @@ Ain [rst_source dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout
 .model input_bridge adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 Acontroller [dclk drst_n ddout15 ddout14 ddout13 ddout12 ddout11 ddout10 ddout9 ddout8 ddout7 ddout6 ddout5 ddout4 ddout3 ddout2 ddout1 ddout0]
-+ [dcode3 dcode2 dcode1 dcode0 dcen dwe dcanary da3 da2 da1 da0 ddin15 ddin14 ddin13 ddin12 ddin11 ddin10 ddin9 ddin8 ddin7 ddin6 ddin5 ddin4 ddin3 ddin2 ddin1 ddin0 dlocked derror dflip dflip3 dflip2 dflip1 dflip0] cal_logic
++ [dcode3 dcode2 dcode1 dcode0 dcen dwe dcanary da3 da2 da1 da0 ddin15 ddin14 ddin13 ddin12 ddin11 ddin10 ddin9 ddin8 ddin7 ddin6 ddin5 ddin4 ddin3 ddin2 ddin1 ddin0 dcal ddone dlocked derror dflip dflip3 dflip2 dflip1 dflip0] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_bench.vvp"]
 
 * requests to the macro, 100 ps edges through 1 kOhm
-Arequest [dcode3 dcode2 dcode1 dcode0 dcen dwe dcanary da3 da2 da1 da0 ddin15 ddin14 ddin13 ddin12 ddin11 ddin10 ddin9 ddin8 ddin7 ddin6 ddin5 ddin4 ddin3 ddin2 ddin1 ddin0]
-+ [s_code3 s_code2 s_code1 s_code0 s_cen s_we s_canary s_a3 s_a2 s_a1 s_a0 s_din15 s_din14 s_din13 s_din12 s_din11 s_din10 s_din9 s_din8 s_din7 s_din6 s_din5 s_din4 s_din3 s_din2 s_din1 s_din0] request_bridge
+Arequest [dcode3 dcode2 dcode1 dcode0 dcen dwe dcanary da3 da2 da1 da0 ddin15 ddin14 ddin13 ddin12 ddin11 ddin10 ddin9 ddin8 ddin7 ddin6 ddin5 ddin4 ddin3 ddin2 ddin1 ddin0 dcal]
++ [s_code3 s_code2 s_code1 s_code0 s_cen s_we s_canary s_a3 s_a2 s_a1 s_a0 s_din15 s_din14 s_din13 s_din12 s_din11 s_din10 s_din9 s_din8 s_din7 s_din6 s_din5 s_din4 s_din3 s_din2 s_din1 s_din0 s_cal] request_bridge
 .model request_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 Rcode3 s_code3 code3 1k
 Rcode2 s_code2 code2 1k
@@ -58,11 +60,13 @@ Rdin3 s_din3 din3 1k
 Rdin2 s_din2 din2 1k
 Rdin1 s_din1 din1 1k
 Rdin0 s_din0 din0 1k
+Rcal s_cal cal 1k
 
 * monitors of the digital outputs, 0 or 1 V
-Amonitor [dlocked derror dflip dflip3 dflip2 dflip1 dflip0 dcode3 dcode2 dcode1 dcode0]
-+ [m_locked m_error m_flip m_flip3 m_flip2 m_flip1 m_flip0 m_code3 m_code2 m_code1 m_code0] monitor_bridge
+Amonitor [ddone dlocked derror dflip dflip3 dflip2 dflip1 dflip0 dcode3 dcode2 dcode1 dcode0]
++ [m_done m_locked m_error m_flip m_flip3 m_flip2 m_flip1 m_flip0 m_code3 m_code2 m_code1 m_code0] monitor_bridge
 .model monitor_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
+Rmdone m_done vss 100k
 Rmlocked m_locked vss 100k
 Rmerror m_error vss 100k
 Rmflip m_flip vss 100k
@@ -100,7 +104,6 @@ Cdec15 dec_b15 vss 2f
 Xrow0 dec_b0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl vss sram_row
 Xcanary dec_bc cal bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl vss canary_row
 Cwla wla vss 15f
-Rcal vddh cal 10k
 
 * columns
 Xprecharge0 bl0 blb0 pre_b vddh precharge
@@ -237,27 +240,29 @@ Xgenerator vref code0 code1 code2 code3 vddl vddh vss vddl_gen
 .ic v(xcanary.xcell14.q)=0 v(xcanary.xcell14.qb)=0.7
 .ic v(xcanary.xcell15.q)=0 v(xcanary.xcell15.qb)=0.7
 
-* The canary flips on about 0.15 nA from its leaker, so gmin and abstol sit 1000 times below that.
-* Going lower slows every time point for no change in the flip.
-.option klu gmin=1e-14 abstol=1e-13
-.save v(vddl) v(dout0) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_locked) v(m_error) v(m_flip) v(m_flip3) v(m_flip2) v(m_flip1) v(m_flip0) v(m_code3) v(m_code2) v(m_code1) v(m_code0)
+* The canary's currents near its limit are picoamperes in its pull-ups and femtoamperes in the
+* off devices, so gmin and abstol sit far below them.
+.option klu gmin=1e-15 abstol=1e-15
+.save v(vddl) v(dout0) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_done) v(m_locked) v(m_error) v(m_flip) v(m_flip3) v(m_flip2) v(m_flip1) v(m_flip0) v(m_code3) v(m_code2) v(m_code1) v(m_code0) v(clk) v(cen) v(en) v(cal)
 .tran 10n 204u 0 500n
 
-* figures
-.meas tran t_locked when v(m_locked)=0.5 rise=1
-.meas tran lock_cycles param='floor((t_locked - 2u) / 1u) + 1'
-.meas tran locked find v(m_locked) at=203.5u
-.meas tran cal_error find v(m_error) at=203.5u
-.meas tran code_bit0 find v(m_code0) at=203.5u
-.meas tran flip_bit0 find v(m_flip0) at=203.5u
-.meas tran code_bit1 find v(m_code1) at=203.5u
-.meas tran flip_bit1 find v(m_flip1) at=203.5u
-.meas tran code_bit2 find v(m_code2) at=203.5u
-.meas tran flip_bit2 find v(m_flip2) at=203.5u
-.meas tran code_bit3 find v(m_code3) at=203.5u
-.meas tran flip_bit3 find v(m_flip3) at=203.5u
-.meas tran flip_seen find v(m_flip) at=203.5u
-.meas tran locked_code param='8*code_bit3 + 4*code_bit2 + 2*code_bit1 + code_bit0'
-.meas tran flip_code param='flip_seen > 0.5 ? 8*flip_bit3 + 4*flip_bit2 + 2*flip_bit1 + flip_bit0 : -1'
-.meas tran vddl_locked avg v(vddl) from=200u to=203.5u
+* The run ends four cycles after the lock, and a run with no lock ends at 204 us with its
+* figures unmeasured, so it fails.
+.control
+stop when v(m_done) > 0.5
+run
+let last = length(time) - 1
+let t_end = time[last]
+meas tran t_locked when v(m_locked)=0.5 rise=1
+let lock_cycles = floor((t_locked - 2u) / 1u) + 1
+let locked = v(m_locked)[last] > 0.5
+let cal_error = v(m_error)[last] > 0.5
+let locked_code = 8 * (v(m_code3)[last] > 0.5) + 4 * (v(m_code2)[last] > 0.5) + 2 * (v(m_code1)[last] > 0.5) + (v(m_code0)[last] > 0.5)
+let seen = v(m_flip)[last] > 0.5
+let flip_code = seen * (8 * (v(m_flip3)[last] > 0.5) + 4 * (v(m_flip2)[last] > 0.5) + 2 * (v(m_flip1)[last] > 0.5) + (v(m_flip0)[last] > 0.5) + 1) - 1
+let t_from = t_end - 2u
+meas tran vddl_locked avg v(vddl) from=$&t_from to=$&t_end
+print lock_cycles locked cal_error locked_code flip_code vddl_locked t_end
+wrdata access v(clk) v(cen) v(en) v(cal)
+.endc
 .end

@@ -32,48 +32,76 @@ def lock_for(flip):
     return flip + 2, 0, 0
 
 
-def main(folder):
-    folder = Path(folder)
-    curves = ["vddl"] + [f"{side}{i}" for i in range(CANARIES) for side in ("ka", "kb")]
-    curves += [f"{side}{i}" for i in range(CELLS) for side in ("a", "b")]
-    levels = np.zeros(CODES)
-    canary_margins = np.zeros((CANARIES, CODES))
-    cell_margins = np.zeros((CELLS, CODES))
-    for code in range(CODES):
-        sweep = read_table(folder / f"sweep_{code}", curves)
-        x = sweep["time"]
-        levels[code] = np.median(sweep["vddl"])
-        for i in range(CANARIES):
-            canary_margins[i, code] = lobes(x, sweep[f"ka{i}"], sweep[f"kb{i}"])[0]
-        for i in range(CELLS):
-            cell_margins[i, code] = hold_margin(x, sweep[f"a{i}"], sweep[f"b{i}"])
+def sweeps(folder, codes, names):
+    """VDDL and the named curves of each code's sweep."""
+    levels, tables = [], []
+    for code in codes:
+        table = read_table(Path(folder) / f"sweep_{code}", ["vddl"] + names)
+        levels.append(float(np.median(table["vddl"])))
+        tables.append(table)
+    levels = np.array(levels)
     if np.any(np.diff(levels) <= 0):
         raise TableError("VDDL does not rise with the code")
+    return levels, tables
 
-    flip = first_failure(canary_margins)
+
+def canary_figures(folder):
+    names = [f"{side}{i}" for side in ("ka", "kb") for i in range(CANARIES)]
+    levels, tables = sweeps(folder, range(CODES), names)
+    margins = np.zeros((CANARIES, CODES))
+    for code, table in enumerate(tables):
+        for i in range(CANARIES):
+            margins[i, code] = lobes(table["time"], table[f"ka{i}"], table[f"kb{i}"])[0]
+    flip = first_failure(margins)
     locked, no_flip, cal_error = lock_for(flip)
+    limits = [hold_limit(levels, margins[i]) for i in range(CANARIES)]
+    if any(math.isnan(value) for value in limits):
+        raise TableError("a canary holds at no code")
+    return {"levels": levels, "flip_code": flip, "locked_code": locked, "no_flip": no_flip,
+            "cal_error": cal_error, "limit": max(limits), "limit_low": min(limits)}
 
-    canary_limits = [hold_limit(levels, canary_margins[i]) for i in range(CANARIES)]
-    cell_limits = [hold_limit(levels, cell_margins[i]) for i in range(CELLS)]
-    if any(math.isnan(value) for value in cell_limits + canary_limits):
+
+def cell_figures(folder, codes, locked):
+    """Worst margin at the locked code and the worst cell limit, from a few codes."""
+    codes = sorted(codes)
+    if locked not in codes:
+        raise ValueError(f"locked code {locked} was not simulated")
+    names = [f"{side}{i}" for side in ("a", "b") for i in range(CELLS)]
+    levels, tables = sweeps(folder, codes, names)
+    margins = np.zeros((CELLS, len(codes)))
+    for k, table in enumerate(tables):
+        for i in range(CELLS):
+            margins[i, k] = hold_margin(table["time"], table[f"a{i}"], table[f"b{i}"])
+    limits = [hold_limit(levels, margins[i]) for i in range(CELLS)]
+    if any(math.isnan(value) for value in limits):
         raise TableError("a cell holds at no code")
-    canary_limit = max(canary_limits)
-    ordinary_limit = max(cell_limits)
+    return {"snm": margins[:, codes.index(locked)].min(), "vddl_locked": levels[codes.index(locked)],
+            "limit": max(limits)}
 
-    print(f"snm_mv = {1000 * cell_margins[:, locked].min():.1f}")
-    print(f"locked_code = {locked}")
-    print(f"flip_code = {flip}")
-    print(f"no_flip = {no_flip}")
-    print(f"cal_error = {cal_error}")
-    print(f"vddl_locked_mv = {1000 * levels[locked]:.1f}")
-    print(f"canary_limit_mv = {1000 * canary_limit:.1f}")
-    print(f"canary_limit_low_mv = {1000 * min(canary_limits):.1f}")
-    print(f"ordinary_limit_mv = {1000 * ordinary_limit:.1f}")
-    print(f"canary_gap_mv = {1000 * (canary_limit - ordinary_limit):.1f}")
+
+def report(canary, cells):
+    print(f"snm_mv = {1000 * cells['snm']:.1f}")
+    print(f"locked_code = {canary['locked_code']}")
+    print(f"flip_code = {canary['flip_code']}")
+    print(f"no_flip = {canary['no_flip']}")
+    print(f"cal_error = {canary['cal_error']}")
+    print(f"vddl_locked_mv = {1000 * cells['vddl_locked']:.1f}")
+    print(f"canary_limit_mv = {1000 * canary['limit']:.1f}")
+    print(f"canary_limit_low_mv = {1000 * canary['limit_low']:.1f}")
+    print(f"ordinary_limit_mv = {1000 * cells['limit']:.1f}")
+    print(f"canary_gap_mv = {1000 * (canary['limit'] - cells['limit']):.1f}")
+
+
+def main(folder):
+    """Figures from a finished run folder holding canary/ and cells/."""
+    folder = Path(folder)
+    canary = canary_figures(folder / "canary")
+    codes = sorted({0, 1, canary["locked_code"]})
+    report(canary, cell_figures(folder / "cells", codes, canary["locked_code"]))
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (TableError, ValueError, KeyError) as error:
+    except (TableError, ValueError, KeyError, OSError) as error:
         sys.exit(f"hold_margin_post: {error}")
