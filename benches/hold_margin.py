@@ -29,11 +29,12 @@ def deck(environment, halves, codes, title):
         lines.append(f"Vcode{bit} code{bit}_source 0 0\nRcode{bit} code{bit}_source code{bit} 1k\n")
     lines.append("Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen\n")
 
-    lines.append("\n* halves with a common swept input, bitlines precharged\n")
+    lines.append("\n* halves with a common swept input, bitlines precharged, canary aid on\n")
     lines.append("Vx x_source 0 0\nRx x_source x 1k\n")
     outputs = []
     for name, cell in halves:
-        lines.append(f"X{name} x {name} vddh 0 vddl vddl 0 {cell}\n")
+        aid = " vddh" if cell.startswith("canary") else ""
+        lines.append(f"X{name} x {name} vddh 0 vddl vddl 0{aid} {cell}\n")
         outputs.append(f"v({name})")
     lines.append(f".save v(vddl) {' '.join(outputs)}\n")
 
@@ -64,7 +65,7 @@ def main():
     ngspice.run(deck(environment, canary_halves(), range(post.CODES), "hold margin, canary cells at every code"),
                 "canary", folder / "canary")
     canary = post.canary_figures(folder / "canary")
-    codes = sorted({0, 1, canary["locked_code"]})
+    codes = post.cell_codes(canary["locked_code"])
     ngspice.run(deck(environment, cell_halves(), codes, "hold margin, ordinary cells at codes 0, 1 and the lock"),
                 "cells", folder / "cells")
     post.report(canary, post.cell_figures(folder / "cells", codes, canary["locked_code"]))

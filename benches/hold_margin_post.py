@@ -45,6 +45,15 @@ def sweeps(folder, codes, names):
     return levels, tables
 
 
+def cell_codes(locked):
+    """Codes at which the ordinary cells are swept: the two lowest, the lock and the code below it.
+
+    The code below the lock gives each cell's margin slope there, so a cell that closes above
+    code 1 still gets a limit between codes rather than at the lock.
+    """
+    return sorted({0, 1, max(locked - 1, 0), locked})
+
+
 def canary_figures(folder):
     names = [f"{side}{i}" for side in ("ka", "kb") for i in range(CANARIES)]
     levels, tables = sweeps(folder, range(CODES), names)
@@ -96,7 +105,7 @@ def main(folder):
     """Figures from a finished run folder holding canary/ and cells/."""
     folder = Path(folder)
     canary = canary_figures(folder / "canary")
-    codes = sorted({0, 1, canary["locked_code"]})
+    codes = cell_codes(canary["locked_code"])
     report(canary, cell_figures(folder / "cells", codes, canary["locked_code"]))
 
 

@@ -70,8 +70,8 @@ def test_canary_search_known_answer(cases, worst_first):
 @pytest.mark.parametrize("worst_first", [False, True])
 def test_cells_at_three_codes_known_answer(cases, worst_first):
     folder = cases / f"hold_cells_{int(worst_first)}"
-    write_cells(folder, cell_limits(worst_first), [0, 1, 6])
-    figures = post.cell_figures(folder, [0, 1, 6], 6)
+    write_cells(folder, cell_limits(worst_first), [0, 1, 5, 6])
+    figures = post.cell_figures(folder, [0, 1, 5, 6], 6)
     assert figures["limit"] == pytest.approx(0.2635, abs=0.002)
     assert figures["snm"] == pytest.approx(level(6) - 0.2635, abs=0.003)
     assert figures["vddl_locked"] == pytest.approx(level(6), abs=1e-6)
@@ -87,7 +87,7 @@ def test_lock_code_not_simulated_fails(cases):
 def test_whole_folder_prints_the_gap(cases):
     folder = cases / "hold_whole"
     write_canaries(folder / "canary", canary_limits(False))
-    write_cells(folder / "cells", cell_limits(True), [0, 1, 6])
+    write_cells(folder / "cells", cell_limits(True), [0, 1, 5, 6])
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "hold_margin_post.py"), str(folder)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -101,3 +101,16 @@ def test_canary_that_never_fails_locks_at_code_zero(cases):
     write_canaries(folder, [0.10] * post.CANARIES)
     figures = post.canary_figures(folder)
     assert figures["flip_code"] == -1 and figures["no_flip"] == 1 and figures["locked_code"] == 0
+
+
+def test_cell_codes_hold_the_lock_and_the_code_below():
+    assert post.cell_codes(6) == [0, 1, 5, 6]
+    assert post.cell_codes(1) == [0, 1]
+    assert post.cell_codes(0) == [0, 1]
+
+
+def test_cell_closed_at_the_low_codes_gets_a_limit_between_codes(cases):
+    folder = cases / "hold_cells_high"
+    limits = [0.200] * (post.CELLS - 1) + [0.400]
+    write_cells(folder, limits, [0, 1, 5, 6])
+    assert post.cell_figures(folder, [0, 1, 5, 6], 6)["limit"] == pytest.approx(0.400, abs=0.003)

@@ -36,6 +36,11 @@ def row(name, cell, extra=""):
     lines.append(f"Rvsel vsel_near vsel {SEGMENT_OHM * COLUMNS:g}\n")
     lines.append(f"Cvsel vsel vss {FEEDBACK_FF:g}f\n")
 
+    if cell == "canary_cell":
+        lines.append("\n* canary aid enable, CAL while the row is not selected\n")
+        lines.append(nand("aen", ["cal", "dec_b"], "aid_b", wp=0.42, wn=0.42, reason="minimum"))
+        lines.append(inverter("aen", "aid_b", "aid", wp=0.84, wn=0.42, reason="drives 16 aid switches"))
+
     lines.append("\n* wordline and VCELL ladders, far ends named wl and vcell\n")
     for c in range(COLUMNS):
         previous = "near" if c == 0 else str(c - 1)
@@ -50,7 +55,8 @@ def row(name, cell, extra=""):
         lines.append(f"Cvc{c} {vc_b} vss {SEGMENT_FF:g}f\n")
         lines.append(f"Xwell{c} vss {vc_b} sky130_fd_pr__model__parasitic__diode_pd2nw "
                      f"area={WELL_AREA_UM2:g} perim={WELL_PERIMETER_UM:g}\n")
-        lines.append(f"Xcell{c} bl{c} blb{c} {wl_b} {vc_b} {vc_b} vss {cell}\n")
+        cal = " aid" if cell == "canary_cell" else ""
+        lines.append(f"Xcell{c} bl{c} blb{c} {wl_b} {vc_b} {vc_b} vss{cal} {cell}\n")
     lines.append(f".ends {name}\n")
     return "".join(lines)
 
