@@ -31,7 +31,6 @@ def read_figures(log):
 def clock_source(vdd):
     """PWL of the clock inverter's input, so the macro's clock rises at 0.5 us plus whole periods."""
     points = [(t, vdd - v) for t, v in stimulus.clock(PERIOD, PERIOD / 2, FIRST_EDGE, CYCLES, vdd)]
-    points[0] = (0.0, vdd)
     return stimulus.pwl("clk", "clk_source", points)
 
 
@@ -54,6 +53,25 @@ def access_counts(table, vdd):
     return requests, windows
 
 
+def run_until_locked(text, folder):
+    """Runs the deck, which pauses itself a few cycles after the lock.
+
+    ngspice reports the pause as 'doAnalyses: pause requested', which the common runner takes
+    for a failed analysis, so the log is checked again here without that one line.
+    """
+    try:
+        return ngspice.run(text, "calibration", folder)
+    except ngspice.SimulationError as error:
+        log_path = Path(folder) / "calibration.log"
+        if "'doAnalyses:'" not in str(error) or not log_path.is_file():
+            raise
+        log = log_path.read_text(errors="replace")
+        rest = log.replace("doAnalyses: pause requested", "")
+        if any(marker in rest for marker in ngspice.FATAL):
+            raise
+        return log
+
+
 def main():
     environment = ngspice.Environment()
     vvp = environment.root / "build" / "rtl" / "cal_bench.vvp"
@@ -64,7 +82,7 @@ def main():
     body = body.replace("$ROOT", str(environment.root)).replace("$CLOCK\n", clock_source(environment.vdd))
     text = f"{title}\n{environment.includes()}{body}"
     folder = environment.folder / "controller"
-    log = ngspice.run(text, "calibration", folder)
+    log = run_until_locked(text, folder)
     figures = read_figures(log)
     requests, windows = access_counts(read_table(folder / "access", ["clk", "cen", "en", "cal"]),
                                       environment.vdd)

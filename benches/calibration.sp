@@ -240,9 +240,9 @@ Xgenerator vref code0 code1 code2 code3 vddl vddh vss vddl_gen
 .ic v(xcanary.xcell14.q)=0 v(xcanary.xcell14.qb)=0.7
 .ic v(xcanary.xcell15.q)=0 v(xcanary.xcell15.qb)=0.7
 
-* The canary's currents near its limit are picoamperes in its pull-ups and femtoamperes in the
-* off devices, so gmin and abstol sit far below them.
-.option klu gmin=1e-15 abstol=1e-15
+* While calibrating, the canary's aid carries about a nanoampere a cell near its limit, so
+* gmin and abstol sit 1000 times below that. Going lower slows every time point.
+.option klu gmin=1e-14 abstol=1e-13
 .save v(vddl) v(dout0) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_done) v(m_locked) v(m_error) v(m_flip) v(m_flip3) v(m_flip2) v(m_flip1) v(m_flip0) v(m_code3) v(m_code2) v(m_code1) v(m_code0) v(clk) v(cen) v(en) v(cal)
 .tran 10n 204u 0 500n
 
@@ -255,11 +255,11 @@ let last = length(time) - 1
 let t_end = time[last]
 meas tran t_locked when v(m_locked)=0.5 rise=1
 let lock_cycles = floor((t_locked - 2u) / 1u) + 1
-let locked = v(m_locked)[last] > 0.5
-let cal_error = v(m_error)[last] > 0.5
-let locked_code = 8 * (v(m_code3)[last] > 0.5) + 4 * (v(m_code2)[last] > 0.5) + 2 * (v(m_code1)[last] > 0.5) + (v(m_code0)[last] > 0.5)
-let seen = v(m_flip)[last] > 0.5
-let flip_code = seen * (8 * (v(m_flip3)[last] > 0.5) + 4 * (v(m_flip2)[last] > 0.5) + 2 * (v(m_flip1)[last] > 0.5) + (v(m_flip0)[last] > 0.5) + 1) - 1
+let locked = v(m_locked)[last] gt 0.5
+let cal_error = v(m_error)[last] gt 0.5
+let locked_code = 8 * (v(m_code3)[last] gt 0.5) + 4 * (v(m_code2)[last] gt 0.5) + 2 * (v(m_code1)[last] gt 0.5) + (v(m_code0)[last] gt 0.5)
+let seen = v(m_flip)[last] gt 0.5
+let flip_code = seen * (8 * (v(m_flip3)[last] gt 0.5) + 4 * (v(m_flip2)[last] gt 0.5) + 2 * (v(m_flip1)[last] gt 0.5) + (v(m_flip0)[last] gt 0.5) + 1) - 1
 let t_from = t_end - 2u
 meas tran vddl_locked avg v(vddl) from=$&t_from to=$&t_end
 print lock_cycles locked cal_error locked_code flip_code vddl_locked t_end

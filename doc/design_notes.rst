@@ -131,6 +131,84 @@ Canary load on VCELL and leakage (open)
    dormant canary cell draws 5 to 100 nA from its bitline, most at ff and sf.
    Both need checking against the header, the VCELL lead and the leakage cut.
 
+Canary
+------
+
+The canary cell now fails by the ordinary cells' own mechanism, pushed harder.
+The pull-up that holds its one is a pair of pfet_01v8_hvt, which weakens the
+high node at ss and sf. The zero node has a two-high stack of bitcell
+pull-downs. While the controller calibrates and the row is not selected, a
+CAL-gated aid adds four nfet_01v8_lvt pull-downs on q and a three-high stack of
+pfet_01v8_lvt pull-ups on qb. They are scaled copies of the devices whose
+leakage upsets a dormant cell, at the same bias, so the aid grows and shrinks
+with the cells' own currents. The aid is enabled by CAL and DEC_B in the canary
+row, so it is off during every canary write and read. Nothing in the canary row
+connects to a bitline except the two access devices of each cell.
+
+Bitline leaker drew current and coupled the bitlines into VCELL
+   The first canary fed qb from BLB through two long pfets gated by VCELL. At ff
+   a dormant canary drew 66 to 121 nA from BLB, and the 2.2 pF of leaker gates
+   on the canary VCELL let writes swing it from -0.19 to +1.29 V. The leaker is
+   gone.
+
+Weakened high side alone moved nothing at fs
+   Two pfet_01v8 in series as the one-side pull-up and a two-high pull-down
+   stack on qb raised the nominal limit by only 0 to 30 mV (DC butterflies,
+   every corner). The stacked pull-up that we had also put on qb cut the very
+   leakage that fails the zero node at fs. The zero side keeps a bitcell
+   pull-up.
+
+Aid mirrored from a replica of the holding pull-down
+   A pfet mirror fed by a replica of the qb pull-down, gate on VDDL, put a fixed
+   fraction of that device's own current into qb. The hold margin then stayed
+   at 10 to 50 mV from 0.2 to 0.7 V, because the qb half trips a fixed few
+   thermal voltages below its supply. The limit was a knife edge (nominal 150
+   to 390 mV over the corners for one ratio) and no canary flipped within
+   40 us at ss or fs. We dropped it.
+
+Aid copied from the pull-up
+   A pfet_01v8 copy of the pull-up, on, into qb makes the zero side a ratioed
+   gate. Its limit is set by the n to p ratio alone: at fs the canary failed at
+   every code up to 0.6 V and at ss at none down to 0.2 V. We dropped it.
+
+Wider devices for matching slowed the flip
+   Doubling every canary width cut the canaries' spread of limits but loaded q
+   and qb with about 11 and 18 fF of gate, and the fs flip one code past the
+   limit went from 3 us to 14 to 36 us. The cell keeps the narrow devices.
+
+Aid on during the write
+   With the aid enabled by CAL alone, the canary write failed at fs: the
+   low-threshold pull-downs on q held it low against the access device. The aid
+   enable is now CAL and DEC_B, so a selected canary row has no aid.
+
+Stacked high-threshold pull-up flipped on reads
+   With two pfet_01v8_hvt in series as the one-side pull-up, every canary
+   flipped during the read at code 4 at fs although it held before the read.
+   As VCELL rose from VDDL the weak pull-up left q behind and qb's pull-up won.
+   Two single pfet_01v8_hvt in parallel keep q up on the supply ramp.
+
+Flip too slow at ss, tt and sf (open)
+   One code past its static limit the canary flips in 3.1 to 4.3 us at fs and
+   in under 0.5 us at ff (ladder of closed cells at fixed VDDL, nominal,
+   reltol 1e-3). At sf it takes 13 to 25 us near its limit, at tt over 40 us
+   at every level down to 0.32 V, and at ss it did not flip within 40 us even at
+   0.3 V. Near the limit at 0 C the devices that upset a dormant cell carry
+   femtoamperes, and a copy of them scaled by 100 (one nfet_01v8_lvt 42 um wide
+   on q) still gave no flip within 40 us at ss and 18 to 34 us at tt, while it
+   raised the sf limit by about 120 mV. An aid fast enough at ss would have to be
+   about 10^4 times the cells' own leakage, which moves the limit by about
+   320 mV at 0 C and more when hot. So the transient search finds no flip at ss,
+   tt and sf and locks at code 0, where the worst of 256 mismatched cells still
+   holds (hold limits 205, 237 and 195 mV there).
+
+Canary limit below code 1 at ss and tt (open)
+   The lowest of the 16 canaries sits at 270 to 276 mV at ss and 315 to 321 mV
+   at tt (two mismatch samples), under the 327 mV of code 1. The canaries'
+   mismatch spreads their limits over 60 to 80 mV. Attempts: a single
+   pfet_01v8_hvt pull-up raised the ss nominal limit from 290 to 310 mV, and 12
+   or 16 aid pull-downs to 330 or 340 mV while sf rose to 500 or 520 mV. Wider
+   devices were given up for the flip time above.
+
 Controller and benches
 ----------------------
 
@@ -157,6 +235,14 @@ Slow operating point with ``.ic``
 Supply current read from the wrong variable
    The first supply_current run printed 19,414 uA because the VDDL deviation
    overwrote the average current in the script. The names are now distinct.
+
+Calibration clock lost edges
+   The calibration deck's 1 MHz PULSE clock sometimes placed a time point an
+   ulp short of an edge, lost the breakpoint at the end of the edge and stepped
+   over it in about 500 ps. The macro's registers then latched an access nobody
+   requested. The clock is now a PWL with every corner written out, and the
+   bench counts the access windows that the macro opens against the accesses
+   requested (CEN low at a rising clock edge). A difference fails the run.
 
 Hold bench too slow
    The first hold_margin deck ran its canary search as a 176 us transient with

@@ -83,3 +83,40 @@ def test_clock_that_never_rises_fails():
     table["clk"] = np.zeros(table["time"].size)
     with pytest.raises(SimulationError):
         calibration_bench.access_counts(table, 1.8)
+
+
+# the deck's own pause after the lock
+
+def fake_run(log_text):
+    def run(text, name, folder):
+        (folder / "calibration.log").write_text(log_text)
+        for marker in calibration_bench.ngspice.FATAL:
+            if marker in log_text:
+                raise SimulationError(f"{name}: '{marker.strip()}' in {folder}")
+        return log_text
+    return run
+
+
+def test_pause_after_the_lock_is_accepted(cases, monkeypatch):
+    folder = cases / "calibration_pause"
+    folder.mkdir(exist_ok=True)
+    log = "condition met: stop when v(m_done) > 0.5\ndoAnalyses: pause requested\n" + LOG
+    monkeypatch.setattr(calibration_bench.ngspice, "run", fake_run(log))
+    assert calibration_bench.run_until_locked("deck", folder) == log
+
+
+def test_pause_does_not_hide_a_time_reversal(cases, monkeypatch):
+    folder = cases / "calibration_reversal"
+    folder.mkdir(exist_ok=True)
+    log = "time reversal 1e-9 in Icarus Shim VPI\ndoAnalyses: pause requested\n" + LOG
+    monkeypatch.setattr(calibration_bench.ngspice, "run", fake_run(log))
+    with pytest.raises(SimulationError):
+        calibration_bench.run_until_locked("deck", folder)
+
+
+def test_failed_analysis_still_fails(cases, monkeypatch):
+    folder = cases / "calibration_failed"
+    folder.mkdir(exist_ok=True)
+    monkeypatch.setattr(calibration_bench.ngspice, "run", fake_run("doAnalyses: TRAN:  Timestep too small\n"))
+    with pytest.raises(SimulationError):
+        calibration_bench.run_until_locked("deck", folder)
