@@ -6,7 +6,7 @@
 module cal_bench_top (
     input  logic [17:0] inputs,
     output logic [26:0] requests,
-    output logic [8:0]  status
+    output logic [7:0]  status
 );
 
     logic clk, rst_n;
@@ -52,22 +52,11 @@ module cal_bench_top (
         end
     end
 
-    // CAL held high from reset until the lock; done rises four cycles after it, to end the run
+    // CAL is held high from reset until the lock
     logic cal;
-    logic [2:0] after_lock;
-    logic done;
-
     assign cal = !locked;
-    assign done = after_lock[2];
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            after_lock <= 3'd0;
-        else if (locked && !done)
-            after_lock <= after_lock + 3'd1;
-    end
 
     assign requests = {code, cen, we, canary, a, din};
-    assign status = {cal, done, locked, cal_error, flip_seen, flip_code};
+    assign status = {cal, locked, cal_error, flip_seen, flip_code};
 
 endmodule

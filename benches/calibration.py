@@ -53,23 +53,17 @@ def access_counts(table, vdd):
     return requests, windows
 
 
-def run_until_locked(text, folder):
-    """Runs the deck, which pauses itself a few cycles after the lock.
+def stop_time(search_flip_code):
+    """End of the run: four cycles after a lock two codes below the search's, else 204 us.
 
-    ngspice reports the pause as 'doAnalyses: pause requested', which the common runner takes
-    for a failed analysis, so the log is checked again here without that one line.
+    The controller locks 14 + 11 * (16 - F) cycles after reset for a first failure at code F, and
+    after 190 cycles when no code fails. Reset is released at 2 us.
     """
-    try:
-        return ngspice.run(text, "calibration", folder)
-    except ngspice.SimulationError as error:
-        log_path = Path(folder) / "calibration.log"
-        if "'doAnalyses:'" not in str(error) or not log_path.is_file():
-            raise
-        log = log_path.read_text(errors="replace")
-        rest = log.replace("doAnalyses: pause requested", "")
-        if any(marker in rest for marker in ngspice.FATAL):
-            raise
-        return log
+    lowest = search_flip_code - 2
+    if lowest <= 0:
+        return CYCLES * PERIOD
+    cycles = 14 + 11 * (16 - lowest) + 4
+    return min(2e-6 + cycles * PERIOD, CYCLES * PERIOD)
 
 
 def main():
@@ -77,12 +71,15 @@ def main():
     vvp = environment.root / "build" / "rtl" / "cal_bench.vvp"
     if not vvp.is_file():
         raise ngspice.SimulationError(f"{vvp} is missing; run make rtl")
+    search = canary.search(environment, environment.folder / "search")
+
     deck = (environment.root / "benches" / "calibration.sp").read_text()
     title, body = deck.split("\n", 1)
     body = body.replace("$ROOT", str(environment.root)).replace("$CLOCK\n", clock_source(environment.vdd))
+    body = body.replace("$STOP", f"{stop_time(search['flip_code']) * 1e6:.1f}u")
     text = f"{title}\n{environment.includes()}{body}"
     folder = environment.folder / "controller"
-    log = run_until_locked(text, folder)
+    log = ngspice.run(text, "calibration", folder)
     figures = read_figures(log)
     requests, windows = access_counts(read_table(folder / "access", ["clk", "cen", "en", "cal"]),
                                       environment.vdd)
@@ -94,7 +91,6 @@ def main():
     if requests != windows:
         raise ngspice.SimulationError(f"calibration: {windows} access windows against {requests} requests")
 
-    search = canary.search(environment, environment.folder / "search")
     code = int(round(figures["locked_code"]))
     print(f"search_locked_code = {search['locked_code']}")
     print(f"search_flip_code = {search['flip_code']}")

@@ -26,7 +26,7 @@ Ain [rst_source dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout
 .model input_bridge adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 Acontroller [dclk drst_n ddout15 ddout14 ddout13 ddout12 ddout11 ddout10 ddout9 ddout8 ddout7 ddout6 ddout5 ddout4 ddout3 ddout2 ddout1 ddout0]
-+ [dcode3 dcode2 dcode1 dcode0 dcen dwe dcanary da3 da2 da1 da0 ddin15 ddin14 ddin13 ddin12 ddin11 ddin10 ddin9 ddin8 ddin7 ddin6 ddin5 ddin4 ddin3 ddin2 ddin1 ddin0 dcal ddone dlocked derror dflip dflip3 dflip2 dflip1 dflip0] cal_logic
++ [dcode3 dcode2 dcode1 dcode0 dcen dwe dcanary da3 da2 da1 da0 ddin15 ddin14 ddin13 ddin12 ddin11 ddin10 ddin9 ddin8 ddin7 ddin6 ddin5 ddin4 ddin3 ddin2 ddin1 ddin0 dcal dlocked derror dflip dflip3 dflip2 dflip1 dflip0] cal_logic
 .model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_bench.vvp"]
 
 * requests to the macro, 100 ps edges through 1 kOhm
@@ -63,10 +63,9 @@ Rdin0 s_din0 din0 1k
 Rcal s_cal cal 1k
 
 * monitors of the digital outputs, 0 or 1 V
-Amonitor [ddone dlocked derror dflip dflip3 dflip2 dflip1 dflip0 dcode3 dcode2 dcode1 dcode0]
-+ [m_done m_locked m_error m_flip m_flip3 m_flip2 m_flip1 m_flip0 m_code3 m_code2 m_code1 m_code0] monitor_bridge
+Amonitor [dlocked derror dflip dflip3 dflip2 dflip1 dflip0 dcode3 dcode2 dcode1 dcode0]
++ [m_locked m_error m_flip m_flip3 m_flip2 m_flip1 m_flip0 m_code3 m_code2 m_code1 m_code0] monitor_bridge
 .model monitor_bridge dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
-Rmdone m_done vss 100k
 Rmlocked m_locked vss 100k
 Rmerror m_error vss 100k
 Rmflip m_flip vss 100k
@@ -243,13 +242,13 @@ Xgenerator vref code0 code1 code2 code3 vddl vddh vss vddl_gen
 * While calibrating, the canary's aid carries about a nanoampere a cell near its limit, so
 * gmin and abstol sit 1000 times below that. Going lower slows every time point.
 .option klu gmin=1e-14 abstol=1e-13
-.save v(vddl) v(dout0) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_done) v(m_locked) v(m_error) v(m_flip) v(m_flip3) v(m_flip2) v(m_flip1) v(m_flip0) v(m_code3) v(m_code2) v(m_code1) v(m_code0) v(clk) v(cen) v(en) v(cal)
-.tran 10n 204u 0 500n
+.save v(vddl) v(dout0) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_locked) v(m_error) v(m_flip) v(m_flip3) v(m_flip2) v(m_flip1) v(m_flip0) v(m_code3) v(m_code2) v(m_code1) v(m_code0) v(clk) v(cen) v(en) v(cal)
+.tran 10n $STOP 0 500n
 
-* The run ends four cycles after the lock, and a run with no lock ends at 204 us with its
-* figures unmeasured, so it fails.
+* The bench ends the run a few cycles after the lock that its own canary search predicts, with
+* two codes to spare, or at 204 us. A lock later than that leaves the figures unmeasured, so the
+* run fails.
 .control
-stop when v(m_done) > 0.5
 run
 let last = length(time) - 1
 let t_end = time[last]

@@ -252,6 +252,15 @@ Hold bench too slow
    covered by the transient searches of the function, leakage and calibration
    benches.
 
+Hold bench split in two decks
+   hold_margin is now a command. Its first deck sweeps the 16 canaries' open
+   loops at every code and finds the static lock, and its second sweeps the
+   128 mismatched ordinary cells at codes 0 and 1, the lock and the code below
+   it. The first split swept the cells at codes 0, 1 and the lock alone, and at
+   fs it read the worst ordinary limit as 617 mV, the lock's own level: a cell
+   closed at codes 0 and 1 had only one open code, so its limit could not be
+   placed between codes. The code below the lock gives that cell a slope.
+
 CPU time of the benches
 -----------------------
 
@@ -266,8 +275,12 @@ Each is one corner on this machine, one thread, from ``signoff sim``.
      - 17.3 min (first run, 2 h 48 min estimated before a maximum step was set)
    * - calibration (controller in d_cosim, 190 us)
      - 16.1 min, before its own canary search was added
+   * - calibration, PWL clock, run ends four cycles after the lock
+     - 8.4 min at tt (lock at code 0 after 190 cycles), 4.9 min at fs (lock at
+       code 10 after 102 cycles), its own canary search included
    * - canary search on the small deck
-     - 1.7 min
+     - 1.7 min with the bitline-leaker canary, 15 to 16 s now (28 s at reltol
+       1e-4)
    * - row_edges
      - 35 s
    * - supply_current (10 cycles, before KLU)

@@ -85,38 +85,19 @@ def test_clock_that_never_rises_fails():
         calibration_bench.access_counts(table, 1.8)
 
 
-# the deck's own pause after the lock
 
-def fake_run(log_text):
-    def run(text, name, folder):
-        (folder / "calibration.log").write_text(log_text)
-        for marker in calibration_bench.ngspice.FATAL:
-            if marker in log_text:
-                raise SimulationError(f"{name}: '{marker.strip()}' in {folder}")
-        return log_text
-    return run
+# end of the run
+
+def test_run_covers_a_lock_two_codes_below_the_search():
+    # first failure at code 8 locks after 102 cycles; two codes lower, after 124
+    assert calibration_bench.stop_time(8) == pytest.approx(2e-6 + 128e-6)
 
 
-def test_pause_after_the_lock_is_accepted(cases, monkeypatch):
-    folder = cases / "calibration_pause"
-    folder.mkdir(exist_ok=True)
-    log = "condition met: stop when v(m_done) > 0.5\ndoAnalyses: pause requested\n" + LOG
-    monkeypatch.setattr(calibration_bench.ngspice, "run", fake_run(log))
-    assert calibration_bench.run_until_locked("deck", folder) == log
+def test_run_without_a_flip_goes_the_whole_way():
+    assert calibration_bench.stop_time(-1) == pytest.approx(204e-6)
+    assert calibration_bench.stop_time(1) == pytest.approx(204e-6)
 
 
-def test_pause_does_not_hide_a_time_reversal(cases, monkeypatch):
-    folder = cases / "calibration_reversal"
-    folder.mkdir(exist_ok=True)
-    log = "time reversal 1e-9 in Icarus Shim VPI\ndoAnalyses: pause requested\n" + LOG
-    monkeypatch.setattr(calibration_bench.ngspice, "run", fake_run(log))
-    with pytest.raises(SimulationError):
-        calibration_bench.run_until_locked("deck", folder)
-
-
-def test_failed_analysis_still_fails(cases, monkeypatch):
-    folder = cases / "calibration_failed"
-    folder.mkdir(exist_ok=True)
-    monkeypatch.setattr(calibration_bench.ngspice, "run", fake_run("doAnalyses: TRAN:  Timestep too small\n"))
-    with pytest.raises(SimulationError):
-        calibration_bench.run_until_locked("deck", folder)
+def test_run_ends_after_the_slowest_lock_at_a_high_flip():
+    assert calibration_bench.stop_time(15) < 60e-6
+    assert calibration_bench.stop_time(15) > 2e-6 + (14 + 11 * 3) * 1e-6
