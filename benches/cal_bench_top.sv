@@ -6,7 +6,7 @@
 module cal_bench_top (
     input  logic [17:0] inputs,
     output logic [26:0] requests,
-    output logic [6:0]  status
+    output logic [7:0]  status
 );
 
     logic clk, rst_n;
@@ -52,7 +52,11 @@ module cal_bench_top (
         end
     end
 
+    // CAL is held high from reset until the lock
+    logic cal;
+    assign cal = !locked;
+
     assign requests = {code, cen, we, canary, a, din};
-    assign status = {locked, cal_error, flip_seen, flip_code};
+    assign status = {cal, locked, cal_error, flip_seen, flip_code};
 
 endmodule
