@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """hold_margin bench: canary butterflies at every code, then the ordinary cells at codes 0, 1 and the lock."""
+import math
 import sys
 from pathlib import Path
 
@@ -16,13 +17,21 @@ CANARIES = post.CANARIES
 CELLS = post.CELLS
 
 
+def sweep_end(code):
+    """Input sweep end, 0.16 V past the code's nominal VDDL, on the 20 mV grid.
+
+    Points above VDDL only repeat the rails, and they cost a third of the run.
+    """
+    return math.ceil((0.3 + code * 0.4 / 15 + 0.16) / 0.02) * 0.02
+
+
 def deck(environment, halves, codes, title):
     """Open-loop halves swept at each code, VDDL from the generator."""
     vdd = environment.vdd
     lines = [f"{title}\n", environment.includes(),
              ".option klu gmin=1e-15 abstol=1e-15\n",
              f"Vvddh vddh 0 {vdd}\n",
-             "Vvref vref_source 0 1.2\nRvref vref_source vref 1k\n"]
+             f"Vvref vref_source 0 {environment.vref:g}\nRvref vref_source vref 1k\n"]
 
     lines.append("\n* code bits through 1 kOhm\n")
     for bit in range(4):
@@ -43,7 +52,7 @@ def deck(environment, halves, codes, title):
         for bit in range(4):
             level = vdd if (code >> bit) & 1 else 0.0
             lines.append(f"alter vcode{bit} dc = {level}\n")
-        lines.append("dc vx -0.1 0.85 0.02\n")
+        lines.append(f"dc vx -0.1 {sweep_end(code):.2f} 0.02\n")
         lines.append(f"wrdata sweep_{code} v(vddl) {' '.join(outputs)}\n")
         lines.append("destroy all\n")
     lines.append(".endc\n.end\n")

@@ -31,6 +31,12 @@ class Environment:
             self.corner = os.environ.get("SIGNOFF_CORNER", "")
         except KeyError as missing:
             raise SimulationError(f"not run by signoff: {missing} is not set") from None
+
+        # VREF is the bandgap's nominal 1.2 V unless a run sets it (--at vref=1.17)
+        try:
+            self.vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+        except ValueError:
+            raise SimulationError(f"SIGNOFF_VREF is not a number: {os.environ['SIGNOFF_VREF']!r}") from None
         self.root = Path(__file__).resolve().parent.parent
         for path in (self.header, self.netlist):
             if not path.is_file():
