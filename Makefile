@@ -6,7 +6,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
 
-.PHONY: all netlists rtl layout picture build test function signoff check clean
+.PHONY: all netlists rtl layout picture build test function signoff check crossings vref clean
 
 all: build
 
@@ -47,6 +47,24 @@ signoff:
 	exit $$status
 
 check: build test signoff
+
+# Outside CI: the shortest benches at the crossings of the specification's
+# ranges, and hold_margin with VREF at both ends of its tolerance
+crossings: build
+	mkdir -p build/crossings
+	status=0; \
+	signoff run crossings/crossings.toml -j 4 > build/crossings/run.log 2>&1 || status=$$?; \
+	cat build/crossings/run.log; exit $$status
+
+vref: build
+	mkdir -p build/crossings
+	rm -f build/crossings/vref.log
+	status=0; \
+	for corner in tt ss ff sf fs; do \
+	  signoff sim signoff/sram.toml hold_margin --corner $$corner --samples 0 --at vref=1.17,1.23 \
+	    >> build/crossings/vref.log 2>&1 || status=1; \
+	done; \
+	grep -v '^Warning' build/crossings/vref.log; exit $$status
 
 clean:
 	rm -rf build tests/cases/*.txt
