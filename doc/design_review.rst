@@ -1,10 +1,14 @@
-Design review of the plan
-=========================
+Design review
+=============
 
-The plan was reviewed before circuit work by reviewers who had no part in it.
-Each finding below is kept with its failing case, its severity, the fix now in
-the design and the bench or test that covers it. A later review of the plan
-added cases 11 to 14. "Not yet" means no bench covers the finding today.
+The plan was reviewed before circuit work by reviewers who had no part in it,
+and the first cut was reviewed again on its netlists, benches and waveforms.
+Each finding is kept here under its number, with its failing case, its
+severity, the fix in the design and the bench or test that covers it. "Not
+yet" means that no bench covers the finding today.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +32,9 @@ added cases 11 to 14. "Not yet" means no bench covers the finding today.
        femtoamperes and never flips within the 8 us wait, so the search runs to
        code 0.
      - serious
-     - The canary cell has a leaker into qb from the bitline, a current source
-       in a dormant row, so it flips within 0.25 us one code below its limit at
-       ss and fs (nominal, schematic).
+     - A CAL-gated aid scaled from the cells' own leaking devices speeds the
+       canary's flip while it calibrates (finding 22). The first cut's
+       bitline-fed leaker was dropped (findings 11 and 12).
      - The transient canary searches of ``function``, ``leakage`` and
        ``calibration`` print ``flip_code`` and ``no_flip``, and the project row
        ``hold_canary_flips`` gates ``no_flip``. A mismatch run of the flip time is
@@ -94,14 +98,175 @@ added cases 11 to 14. "Not yet" means no bench covers the finding today.
      - No bench searches on the whole macro. The canary search runs on a small
        deck of the canary row, its columns and the generator.
      - Bench CPU times are kept in the design notes.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 11
+     - At ff a dormant canary cell drew 66 to 121 nA from its bitline through a
+       bitline-fed leaker, so the leakage cut came to about -270%.
+     - serious
+     - The bitline-fed leaker is gone. Nothing in the canary row connects to a
+       bitline but the cells' own access devices, and the aid that speeds the
+       flip is switched off by ``cal`` once the controller locks.
+     - ``leakage`` at ff simulates the canary row in both arrays, reads its
+       bitline current and checks its stored data after the operating point.
+   * - 12
+     - The leaker gates coupled the bitlines into the canary row's VCELL, which
+       swung from -0.19 to +1.29 V in the function run, and function's
+       wordline lead reached 52.5 to 178 mV in the canary row.
+     - serious
+     - No device gate or channel joins a bitline to the canary VCELL, so the
+       canary row loads its VCELL like an ordinary row.
+     - ``function`` prints ``canary_vcell_excursion_mv``, the dormant canary
+       VCELL's worst excursion from VDDL, and its pattern writes and reads a
+       word of all ones and one of all zeros.
+   * - 13
+     - The canary row's extra VCELL load let its wordline open with VCELL 122 mV
+       below VDDH, and ``row_edges`` ran only ``sram_row``.
+     - serious
+     - With the leaker gone the canary row's VCELL load is an ordinary row's
+       plus the aid devices, and it keeps the ordinary header and detector.
+     - ``row_edges`` instantiates ``sram_row`` and ``canary_row`` on shared
+       bitlines, selects each in its own window at codes 15 and 0, and prints
+       the worse row's ``wl_lead_mv`` and ``vcell_gap_mv``.
+   * - 14
+     - The canary's limit stayed at 473 to 541 mV at every corner while the
+       worst ordinary cell moved from 207 to 374 mV, so the lock acted as a
+       fixed VDDL.
+     - serious (leakage cut)
+     - The canary fails by the cells' own mechanism, pushed harder: two
+       pfet_01v8_hvt pull-ups on the one-holding node, a two-high stack of
+       bitcell pull-downs on the zero-holding node, and the aid below
+       (findings 20 to 22).
+     - ``hold_margin`` prints ``canary_gap_mv`` at every corner, with the
+       stretch row ``hold_canary_gap`` at most 60 mV. The gap stays above
+       60 mV at the corners run so far (design notes, "Canary").
+   * - 15
+     - The 1 MHz PULSE clock lost breakpoints, ngspice stepped over clock
+       edges, and the macro's registers latched accesses that the controller
+       never asked for. The controller locked at 14 against 10 from its own
+       search at tt, and d_cosim stopped on a time reversal at ss and fs.
+     - serious
+     - Every clock and periodic input of a co-simulated deck is a PWL with
+       each corner written out. The calibration bench counts the access
+       windows that the macro opens against the accesses the controller
+       requested and fails on a difference, and any co-simulation error
+       voids the run.
+     - ``calibration`` at every corner, with the project rows
+       ``calibration_locked``, ``calibration_no_error`` and
+       ``calibration_agrees``, and ``tests/test_calibration_bench.py`` on the
+       access count.
+   * - 16
+     - ``row_edges`` held the bitlines at VDDH during the access and let them
+       float outside it.
+     - moderate
+     - Precharge is turned off 0.5 ns before each access window and back on
+       5 ns after it closes.
+     - ``row_edges`` at every corner.
+   * - 17
+     - ``sense_offset`` drove the bitlines through 1 kOhm, so it absorbed the
+       latch's kickback that floating bitlines see in the macro.
+     - moderate
+     - The bitlines float on 15 fF with a real precharge and a held-off write
+       driver, and a current source on the falling side starts 0.85 ns before
+       sense enable, as a cell does in a macro read at tt.
+     - ``sense_offset``, 30 samples at every corner.
+   * - 18
+     - Benches stopped at the cold corners, and the whole of CI needed about
+       190 CPU-minutes, more than a 2-core machine finishes in 120 minutes.
+     - serious
+     - KLU, bypass and a 20 ns maximum step on the macro decks that are not
+       knife-edge, hold_margin split into a canary deck at every code and a
+       cell deck at four codes with each sweep ending just above VDDL, the
+       leakage bench on one even, one odd and the canary row with ``.ic`` on
+       q, and the calibration run ending four cycles after the lock.
+     - ``.ci/run`` prints its CPU total beside its wall time. Each bench's
+       CPU time at one corner is in the design notes.
+   * - 19
+     - The wordline lead and other timing figures moved by tens of millivolts
+       between reltol 1e-3 and 1e-4.
+     - moderate
+     - ``row_edges`` and ``read_access`` run at reltol 1e-4. ``function``
+       repeats its last four accesses at reltol 1e-4 and adds the shift to
+       the pattern's lead. The drawn row's bench runs at 1e-4, where 1e-3,
+       1e-4 and 1e-5 gave 27.8, 27.5 and 27.2 mV.
+     - ``row_edges``, ``read_access`` and ``function`` at every corner they
+       run, and ``signoff/row.toml`` on the extracted row.
+   * - 20
+     - A canary skewed only on its high-side pull-up barely moves at fs, ff and
+       tt, where the cells lose the zero-holding node, and locks below the
+       worst fs cell.
+     - serious
+     - The zero-holding side is skewed by a two-high stack of bitcell
+       pull-downs, the one-holding side by high-threshold pull-ups.
+     - ``hold_margin`` at every corner, with ``canary_limit_low_mv`` and
+       ``canary_gap_mv``.
+   * - 21
+     - A canary at the 40 mV gap above a worst cell at 258 mV fails at no code,
+       and the lock at code 0 leaves about 21 mV of hold margin.
+     - serious
+     - The canary's limit is held above code 1 by the project row
+       ``hold_canary_limit``. At ss and tt the lowest of the 16 mismatched
+       canaries still falls below 327 mV, and the row stays open (design
+       notes, "Canary limit below code 1").
+     - Project rows ``hold_canary_limit`` and ``hold_canary_flips`` at every
+       corner.
+   * - 22
+     - A fixed aid current sets the canary's limit by itself (0.27 nA moves it
+       by 331 mV at ss and 11 mV at ff).
+     - serious
+     - The aid is a scaled copy of the devices whose leakage upsets a dormant
+       cell, at the same bias: four nfet_01v8_lvt on q and a three-high stack
+       of pfet_01v8_lvt on qb, enabled by ``cal`` while the row is not
+       selected. It grows and shrinks with the cells' own currents. A fixed
+       current and a mirror from a replica were tried and dropped (design
+       notes, "Canary"). One code past its limit the canary still flips too
+       slowly at ss, tt and sf, and that stays open.
+     - ``hold_margin`` with the aid on as the calibration runs it, at every
+       corner, and ``calibration_agrees``.
+   * - 23
+     - A DOUT left near mid-rail counted as a right bit.
+     - moderate
+     - ``function`` reads a DOUT bit as one above 80% of VDDH, zero below 20%
+       and wrong in between, and prints the first wrong read.
+     - ``function`` at every corner, the project row
+       ``function_every_bit``, and ``tests/test_macro.py`` and
+       ``tests/test_pattern.py`` with a mid-rail
+       sample.
+
+Earlier review of the row circuits
+----------------------------------
+
+Four cases found on the row circuits before the first cut landed are kept
+under letters, since the numbers above follow the review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a
      - A VCELL detector with its source on VDDL releases the wordline with VCELL
        far below VDDH at code 0 and 1.98 V, and neither ``wl_lead`` row sees it.
      - serious
      - The detector is referred to VDDH (finding 6).
      - Project row ``row_vcell_settled``: VDDH less far-end VCELL as the far-end
        wordline rises through 5% of VDDH, codes 15 and 0, at most 50 mV.
-   * - 12
+   * - b
      - A canary limit just above code 0 lets the search lock at code 0 without
        a flip, with about 10 mV of hold margin.
      - serious
@@ -109,14 +274,14 @@ added cases 11 to 14. "Not yet" means no bench covers the finding today.
        to 535 mV over the corners.
      - Project rows ``hold_canary_flips`` (``no_flip`` is 0) and
        ``hold_canary_limit`` (``canary_limit_mv`` at least 327).
-   * - 13
+   * - c
      - Read access measured at code 0 alone misses a detector that is slow at
        code 15.
      - moderate
      - The detector no longer depends on VDDL (finding 6).
      - ``read_access`` runs codes 0 and 15 and reports the slower as
        ``t_access_ns``.
-   * - 14
+   * - d
      - A controller that writes the wrong canary value, or fails at code 15,
        still locks within 200 cycles and passes the calibration row.
      - serious
