@@ -133,8 +133,9 @@ def flat_deck(environment, gmin):
     text = ["flat rows with every cell supply at VDDH\n", environment.includes(),
             f".option klu gmin={gmin:g} abstol={gmin:g}\n",
             f"Vvddh vddh 0 {vdd}\n", "Rprecharge 0 pre_b 10k\n"]
+    # the canary's aid is off, as after the lock
     for g in GROUPS:
-        cell = "canary_cell" if g == "canary" else "bitcell"
+        cell = "0 canary_cell" if g == "canary" else "bitcell"
         text.append(f"\n* {g} row\n")
         for c in range(COLUMNS):
             text.append(f"Xcell_{g}_{c} bl{c}_{g} blb{c}_{g} 0 vddh_{g} vddh_{g} 0 {cell}\n")
