@@ -85,11 +85,12 @@ def cell_figures(folder, codes, locked):
     if any(math.isnan(value) for value in limits):
         raise TableError("a cell holds at no code")
     return {"snm": margins[:, codes.index(locked)].min(), "vddl_locked": levels[codes.index(locked)],
-            "limit": max(limits)}
+            "snm_code0": margins[:, codes.index(0)].min(), "limit": max(limits)}
 
 
 def report(canary, cells):
     print(f"snm_mv = {1000 * cells['snm']:.1f}")
+    print(f"snm_code0_mv = {1000 * cells['snm_code0']:.1f}")
     print(f"locked_code = {canary['locked_code']}")
     print(f"flip_code = {canary['flip_code']}")
     print(f"no_flip = {canary['no_flip']}")

@@ -164,10 +164,13 @@ Slow flip at ss with a bitcell-size qb pull-down
    to flip at ss. A pfet_01v8_lvt pull-up pins q at VDDL and a long 1/1
    pull-down brings the flip to 0.25 us.
 
-Canary load on VCELL and leakage (open)
-   The leaker gates add about 140 fF a cell to the canary row's VCELL, and a
-   dormant canary cell draws 5 to 100 nA from its bitline, most at ff and sf.
-   Both need checking against the header, the VCELL lead and the leakage cut.
+Canary load on VCELL and leakage
+   The leaker gates added about 140 fF a cell to the canary row's VCELL, and a
+   dormant canary cell drew 5 to 100 nA from its bitline, most at ff and sf.
+   The leaker was dropped in the redesign below. With the new canary,
+   ``signoff sim signoff/sram.toml leakage --corner ff`` gives a cut of 79.2%
+   (schematic, gmin 1e-17 and 1e-16 alike), the canary row counted in both
+   arrays.
 
 Canary
 ------

@@ -74,6 +74,7 @@ def test_cells_at_three_codes_known_answer(cases, worst_first):
     figures = post.cell_figures(folder, [0, 1, 5, 6], 6)
     assert figures["limit"] == pytest.approx(0.2635, abs=0.002)
     assert figures["snm"] == pytest.approx(level(6) - 0.2635, abs=0.003)
+    assert figures["snm_code0"] == pytest.approx(level(0) - 0.2635, abs=0.003)
     assert figures["vddl_locked"] == pytest.approx(level(6), abs=1e-6)
 
 
