@@ -347,12 +347,13 @@ Header leakage read from the row supply
    header's own drain and junction currents (12 pA a row) and counts what the
    cells draw from VDDL and the bitlines. The periphery is printed apart.
 
-Leakage cut at ff (open)
-   At code 9 the cut is -285.4% at gmin 1e-17 and at 1e-16. The flat array
-   draws 533 nA. The dormant ordinary rows draw 6.9 nA each from VDDL and
-   0.04 nA from their bitlines, a cut of 78% on their own, but the canary
-   row's bitline-fed leakers draw 1936 nA. The figure will move with the
-   canary redesign.
+Leakage cut at ff
+   At code 9 the cut was -285.4% at gmin 1e-17 and at 1e-16. The flat array
+   drew 533 nA and the dormant ordinary rows 6.9 nA each from VDDL, a cut of
+   78% on their own, but the first canary row's bitline-fed leakers drew
+   1936 nA. With the redesigned canary the whole dormant array draws 110.9 nA
+   at code 7 and the cut is 79.2% (``signoff sim signoff/sram.toml leakage
+   --corner ff``, schematic).
 
 Sense offset with floating bitlines
    The offset bench drove each bitline through 1 kOhm. The bitlines now
