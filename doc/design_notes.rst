@@ -313,14 +313,15 @@ Precharge on during the row_edges access
    ss). The canary row now shares the bitlines and is selected in a second
    window, and the deck runs at reltol 1e-4.
 
-Canary row misses the settled-VCELL row (open)
-   With both rows in row_edges, the ordinary row's VDDH less far-end VCELL at
-   the wordline's release is 31 to 48 mV, and the canary row's is 84 to
-   166 mV over the five corners (row_vcell_settled, limit 50 mV). Its lead
-   is 17 to 22 mV, inside the 50 mV row. At ss, code 15, the canary's VWF is
-   still at VDDH 20 ns after its deselect, because the precharge lifts the
-   canary VCELL to 2.02 V through the bitline-fed leaker, and VDDL rises to
-   0.8 V. Both belong to the canary redesign.
+Canary row missed the settled-VCELL row
+   With both rows in row_edges and the first canary, the ordinary row's VDDH
+   less far-end VCELL at the wordline's release was 31 to 48 mV, and the
+   canary row's 84 to 166 mV over the five corners (row_vcell_settled, limit
+   50 mV). The precharge lifted the canary VCELL to 2.02 V through its
+   bitline-fed leaker. With the redesigned canary and the extracted
+   ``sram_row``, ``signoff sim signoff/sram.toml row_edges --corner C`` gives
+   a gap of 37.1, 31.7, 45.3, 44.7 and 29.0 mV and a lead of 15.4, 16.6, 13.9,
+   11.8 and 17.6 mV at tt, ss, ff, sf and fs, the worse of the two rows.
 
 Drawn-row bench kept separate
    signoff/row.toml judges only sram_row, whose extracted netlist has no
