@@ -478,6 +478,60 @@ Controller locks above the bench's own search (open)
    canary's static limit. The cause is not yet found, and the project row
    calibration_agrees holds it open.
 
+Runs outside CI
+---------------
+
+VREF at the ends of its tolerance
+   ``make vref`` runs hold_margin with VREF at 1.17 and 1.23 V at each
+   corner, nominal devices only (schematic). The lock, the worst cell's
+   margin at the lock and at code 0, and the canary's limit:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - VREF
+        - Lock
+        - snm_mv at the lock
+        - snm_mv at code 0
+        - Canary limit
+      * - tt
+        - 1.17 / 1.23
+        - 3 / 3
+        - 112.9 / 121.3
+        - 76.2 / 78.6
+        - 341 / 357 mV
+      * - ss
+        - 1.17 / 1.23
+        - 2 / 0, no flip
+        - 126.6 / 109.2
+        - 107.1 / 109.2
+        - 296 / 304 mV
+      * - ff
+        - 1.17 / 1.23
+        - 7 / 6
+        - 136.3 / 134.2
+        - 44.2 / 47.7
+        - 427 / 433 mV
+      * - sf
+        - 1.17 / 1.23
+        - 7 / 6
+        - 179.1 / 177.8
+        - 98.1 / 108.0
+        - 442 / 439 mV
+      * - fs
+        - 1.17 / 1.23
+        - 11 / 10
+        - 148.7 / 149.9
+        - 2.5 / 8.2
+        - 548 / 549 mV
+
+   The margin at the lock stays above 100 mV at both ends. At ss and 1.23 V
+   the canary holds at code 0 (307.5 mV), so ``hold_canary_flips`` fails
+   there: the canary's limit is under code 1 at ss, as in "Canary limit below
+   code 1 at ss and tt". The fs margin at code 0 shows why a canary that
+   fails at fs matters.
+
 Drawn row
 ---------
 
