@@ -38,12 +38,12 @@ set front {
 set back {
   {Msp p 0.42 0.5 vsvf wl vddh}
   {Mfp p 1.68 0.15 vwf del2 vddh above below}
-  {Md2p p 0.42 0.5 del2 del1 vddh above above}
-  {Md1p p 0.42 0.5 del1 det vddh above above}
+  {Md2p p 0.84 0.15 del2 del1 vddh}
+  {Md1p p 0.84 0.15 del1 det vddh}
   {Mdp p 2 0.15 det vcell vddh}
   {Mdn n 0.42 0.5 det vsel vss}
-  {Md1n n 0.42 0.5 del1 det vss above above}
-  {Md2n n 0.42 0.5 del2 del1 vss above above}
+  {Md1n n 0.42 0.15 del1 det vss}
+  {Md2n n 0.42 0.15 del2 del1 vss}
   {Mfn n 0.84 0.15 vwf del2 vss above below}
   {Msn n 1.68 0.15 vsvf wl vss}
   {Mwla n 1 0.15 wla wl vss}
