@@ -30,7 +30,7 @@ XMvsp vsel hg vddh vddh sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XMvsn vsel hg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives the row-long wire
 
 * header and VDDL switch
-XMhdr vcell hg vddh vddh sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ hvt for 0.1 nA/um off, wide so VCELL is settled before the wordline
+XMhdr vcell hg vddh vddh sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ hvt for 0.1 nA/um off, wide so VCELL is settled before the wordline
 XMvsw vcell ls vddl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, since its gate drive is only VDDH minus VDDL
 
 * wordline release after VCELL has arrived

@@ -24,6 +24,7 @@ set front {
   {Mhdr3 h 2 0.15 vcell hg vddh}         {}
   {Mhdr4 h 2 0.15 vcell hg vddh}         {}
   {Mhdr5 h 2 0.15 vcell hg vddh}         {}
+  {Mhdr6 h 2 0.15 vcell hg vddh}         {}
   {Mselp p 0.84 0.15 sel dec_b vddh}     {Mseln n 0.42 0.15 sel dec_b vss}
   {Mwbp1 p 0.84 0.15 wlb sel vddh}       {Mwbn1 n 0.84 0.15 wlb sel wbmid}
   {Mwbp2 p 0.84 0.15 wlb vwf vddh}       {Mwbn2 n 0.84 0.15 wbmid vwf vss}
@@ -37,13 +38,14 @@ set front {
 # del2 are each a single track.
 set back {
   {Msp p 0.42 0.5 vsvf wl vddh}
-  {Mfp p 1.68 0.15 vwf del2 vddh above below}
+  {Mfp p 3.36 0.15 vwf del2 vddh above below}
   {Md2p p 0.84 0.15 del2 del1 vddh}
-  {Md1p p 0.84 0.15 del1 det vddh}
-  {Mdp p 2 0.15 det vcell vddh}
-  {Mdn n 0.42 0.5 det vsel vss}
+  {Md1p h 1.68 0.15 del1 det vddh}
+  {Mdp p 4 0.15 det vcell vddh}
+  {Mdn n 0.84 0.5 det vsel vss}
+  {Mcap n 2 4 vss del1 vss}
   {Md1n n 0.42 0.15 del1 det vss}
-  {Md2n n 0.42 0.15 del2 del1 vss}
+  {Md2n n 1.26 0.15 del2 del1 vss}
   {Mfn n 0.84 0.15 vwf del2 vss above below}
   {Msn n 1.68 0.15 vsvf wl vss}
   {Mwla n 1 0.15 wla wl vss}
