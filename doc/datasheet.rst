@@ -92,7 +92,7 @@ Blocks
        pfets from BLB into qb gated by VCELL, off while VCELL is at VDDH
    * - row front
      - cells/row_front.spice
-     - pfet_01v8_hvt header 12 um, nfet_01v8_lvt VDDL switch 2 um,
+     - pfet_01v8_hvt header 14 um, nfet_01v8_lvt VDDL switch 2 um,
        break-before-make gates, wordline driver on VCELL
    * - row back
      - cells/row_back.spice

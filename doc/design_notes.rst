@@ -29,9 +29,11 @@ VDDL switch slow at code 15
 Wordline released before VCELL had settled
    The first detector released the wordline with far-end VCELL 60 mV below
    VDDH at tt and 110 mV at ff, code 0. Two slow inverters after the detector
-   and a 12 um header bring the gap, measured when the far-end wordline
-   passes 5% of VDDH, to 37 to 49 mV over the corners. Most of what remains
-   is the dip when the wordline driver draws its charge from VCELL.
+   and a 12 um header brought the gap, measured when the far-end wordline
+   passes 5% of VDDH, to 37 to 49 mV over the corners. With the settling
+   delay and header that the drawn row needed (see Read access with the
+   extracted row) it is 30 to 48 mV. Most of what remains is the dip when
+   the wordline driver draws its charge from VCELL.
 
 Generator
 ---------
@@ -479,7 +481,7 @@ Drawn row
 sram_row is drawn in Magic by ``layout/sram_row.tcl``, with the device
 columns, tracks and drops in ``layout/placement.tcl``. Every transistor is the
 kit's generator (``magic::gencell``) at its schematic size, except that the
-12 um header is drawn as six 2 um devices side by side, which LVS merges.
+14 um header is drawn as seven 2 um devices side by side, which LVS merges.
 
 The front circuit and the bitcell are stacked blocks: a channel of met1
 tracks under a ground tap rail, the nfets, a channel for the gates, the pfets
@@ -510,9 +512,9 @@ picture`` draws ``doc/sram_row.png``.
    * - Item
      - Figure
    * - size
-     - 146.6 x 17.6 um (signoff's area figure 2640 um2)
+     - 152.5 x 17.6 um (signoff's area figure 2744 um2)
    * - devices
-     - 140 (96 in the cells, 33 in the front, 11 in the back)
+     - 142 (96 in the cells, 34 in the front, 12 in the back)
    * - Magic run that writes the GDS
      - 0.7 s
    * - DRC, Magic drc(full) and KLayout sky130A_mr.drc
@@ -520,7 +522,7 @@ picture`` draws ``doc/sram_row.png``.
    * - LVS, netgen
      - 2 s, match
    * - extraction, Magic C only
-     - 2 s, 349 fF of wiring
+     - 2 s, 364 fF of wiring
    * - row_edges at one corner on the extracted row
      - 18 s CPU
 
@@ -533,16 +535,16 @@ Extracted loads, against the estimates that the schematic carried before:
      - Extracted
      - Estimated
    * - wl
-     - 37.4 fF
+     - 38.8 fF
      - 8 fF
    * - vcell (about 24 fF of it the cells' well)
-     - 88.5 fF
+     - 89.5 fF
      - 8 fF and 16 well diodes of 3.75 um2
    * - vsel, vwf, vsvf
-     - 18.2, 18.2, 19.9 fF
+     - 18.9, 20.5, 20.8 fF
      - 8 fF each
    * - det, del1, del2 in the back circuit
-     - 5.5, 4.6, 4.9 fF
+     - 8.8, 8.3, 6.3 fF
      - none
    * - q and qb of a cell
      - 4.9 and 4.6 fF
@@ -575,11 +577,11 @@ the operating point.
      - sf
      - fs
    * - ``signoff run signoff/row.toml -j 2``
-     - 13.9
-     - 15.4
-     - 11.6
-     - 10.9
-     - 16.4
+     - 10.6
+     - 13.1
+     - 9.1
+     - 9.9
+     - 13.7
 
 signoff/row.toml runs at a reltol of 1e-4, since at tt the first drawn row
 gave 27.8, 27.5 and 27.2 mV at 1e-3, 1e-4 and 1e-5. The schematic with
@@ -588,65 +590,170 @@ because row_edges drives the row through the decoder, precharge and
 generator, which are not drawn, and a row is judged there only when every
 cell of its bench is drawn.
 
-Read access with the extracted row (open)
-   The extracted loads delay the wordline. In the row_edges deck at ss, code
-   15, the far-end wordline passes half of VDDH 3.36 ns after DEC_B falls,
-   against 1.2 ns on the schematic without wire loads and 1.5 ns with the
-   estimated ones. Most of the difference is the detector chain in the back
-   circuit, whose weak, long devices now drive 5 to 6 fF of wiring each: it
-   returns VWF 1.8 ns after VCELL reaches 95% of VDDH, against 0.6 ns on the
-   schematic. ``signoff sim signoff/sram.toml read_access --corner ss`` gives
-   7.02 ns at code 0 and 6.90 ns at code 15, against 6 ns (4.63 ns on the
-   schematic without wire loads). These runs had the macro deck writer in
-   ``hagstone/macro.py`` name the cells' initial data as above, a change that
-   is not in this revision. Without it the deck's ``.ic`` lines are ignored
-   and the bench stops with no DOUT rise. Scaling the extracted capacitances of an earlier drawn row in the
-   row_edges deck showed where the time goes. The detector's three nodes at
-   20% brought the wordline 1.03 ns earlier, the feedback wires at 50%
-   0.36 ns, the front circuit's inner nets at 50% 0.32 ns, the wordline at
-   50% 0.12 ns and VCELL at 50% 0.05 ns. Each nanosecond of wordline moved
-   the access time by about 1.07 ns.
+Read access with the extracted row
+   The drawn row's wiring delayed its wordline. The detector chain in the
+   back circuit had been sized for the schematic's unloaded nodes, and its
+   weak, long devices drove 5 to 6 fF of wiring each. It returned VWF 1.8 ns
+   after VCELL reached 95% of VDDH, against 0.6 ns on the schematic, and
+   ``signoff sim signoff/sram.toml read_access --corner ss`` gave 7.02 ns at
+   code 0 and 6.90 ns at code 15, against 6 ns. Scaling the extracted
+   capacitances of an earlier drawn row in the row_edges deck showed where
+   the time went. The detector's three nodes at 20% brought the wordline
+   1.03 ns earlier, the feedback wires at 50% 0.36 ns, the front circuit's
+   inner nets at 50% 0.32 ns, the wordline at 50% 0.12 ns and VCELL at 50%
+   0.05 ns.
 
-   Attempts, each read as the wordline's half-swing time in the same deck:
+   Shortening the two delay stages to l = 0.15 let the wiring set the delay,
+   and brought the access time within the limit. It also took the settling
+   delay away from the canary row, which is still simulated as a schematic
+   with no wiring on det, del1 and del2. In the macro's row_edges deck the
+   canary's VCELL was then 123 mV below VDDH when its wordline passed 5% of
+   VDDH at ss, code 0, against 50 mV. A delay made by wiring cannot suit a
+   drawn row and a schematic one at once.
+
+   The delay now comes from a capacitor. An nfet_01v8 of 2 by 4 um with its
+   source and drain on VSS puts about 65 fF of gate on del1, several times
+   that node's 8 fF of drawn wiring, so the stage is nearly as slow on the
+   schematic as on the layout. It is charged through a pfet_01v8_hvt 1.68 um
+   wide, whose current falls with the hvt header's at the slow pfet corners,
+   where VCELL settles last. The devices that drive the drawn tracks on the
+   edge that releases the wordline are two to three times wider than before.
+   The detector's pull-down is 0.84/0.5 with its pull-up at 4 um, which keeps
+   their ratio and so the trip. del2's pull-down is 1.26 um and VWF's pull-up
+   3.36 um. The edges that reset the chain keep their small devices. The
+   header is 14 um, seven 2 um devices, so VCELL settles sooner and the delay
+   has less to cover. Without the wider header the capacitor needed for the
+   canary at every corner left the drawn row's wordline at 2.73 ns.
+
+   In the table the wordline figure is the far-end half-swing time after
+   DEC_B falls, in ``benches/row_edges_drawn.sp`` on the extracted row at ss,
+   code 15. wl_lead is that deck's figure at ss. The canary gap is
+   vcell_gap_mv of ``signoff sim signoff/sram.toml row_edges``, the macro's
+   row_edges with the extracted row and the schematic canary row, at the
+   worst of the corners that were run.
 
    .. list-table::
       :header-rows: 1
 
-      * - Layout
+      * - Change
         - Wordline
         - read_access at ss
+        - wl_lead
+        - Canary gap
       * - row nets as met1 tracks two slots apart
         - 4.0 ns
         - 7.75 ns
+        -
+        -
       * - row nets as met3 wires 1.1 um apart
         - 4.1 ns
+        -
+        -
         -
       * - wires clear of the cells' tracks, back circuit in one line
         - 4.2 ns
         -
+        -
+        -
       * - back circuit's tracks 0.92 um apart
         - 4.0 ns
+        -
+        -
         -
       * - feedback wires 3 um apart
         - 3.9 ns
         - 7.54 ns
+        -
+        -
       * - each wire trimmed to what it joins
         - 3.8 ns
         - 7.45 ns
+        -
+        -
       * - detector stages with their gates on top
         - 3.4 ns
         - 7.30 ns
+        -
+        -
       * - the back's wide devices split in two (not kept)
         - 3.4 ns
+        -
+        -
         -
       * - the front circuit's columns in signal order
         - 3.4 ns
         - 7.02 ns
+        -
+        -
+      * - delay stages at l = 0.15 (not kept)
+        - 2.40 ns
+        - 5.72 ns
+        - 12.7 mV
+        - 123 mV (ss), 125 mV (ff)
+      * - wider drivers on the chain and a 2 by 2 um capacitor on del1
+          (not kept)
+        - 2.28 ns
+        -
+        - 12.5 mV
+        - 97 mV (ss)
+      * - select wire driver 2.52 um wide in the front circuit (not kept),
+          which let the canary's detector trip with VCELL at 1.15 V
+        - 2.08 ns
+        -
+        - 12.7 mV
+        - 124 mV (ss)
+      * - capacitor 3 by 4 um, charged through an hvt pfet (not kept)
+        - 2.73 ns
+        -
+        - 12.4 mV
+        - 47.3 mV (sf)
+      * - capacitor 2 by 4 um, hvt charging device, header 14 um
+        - 2.56 ns
+        - 5.90 ns
+        - 13.1 mV
+        - 47.7 mV (sf)
 
-   A layout alone is unlikely to recover the last 1.0 ns, since even the
-   detector nodes at 20% and every wire at 50% left the wordline at 2.4 ns,
-   about 5.9 ns of access. The detector's pull-down and delay stages were
-   sized for the schematic's unloaded nodes.
+   The kept sizes give 5.90 ns at code 0 and 5.89 ns at code 15 in
+   ``signoff sim signoff/sram.toml read_access --corner ss``, on the
+   extracted row. The macro's row_edges on the same revision gives the
+   figures below, from ``signoff sim signoff/sram.toml row_edges --corner C``
+   with the extracted row and the schematic canary row. The canary row sets
+   the settled-VCELL figure at every corner, and it has the least margin at
+   sf.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - row_edges
+        - tt
+        - ss
+        - ff
+        - sf
+        - fs
+      * - wl_lead_mv
+        - 15.9
+        - 17.0
+        - 14.3
+        - 12.2
+        - 18.0
+      * - vcell_gap_mv
+        - 39.2
+        - 33.7
+        - 44.8
+        - 47.7
+        - 29.8
+      * - wl_swing_pct, vcell_swing_pct
+        - 100
+        - 100
+        - 100
+        - 100
+        - 100
+
+   The delay still depends on the canary row being simulated without the
+   wiring it will have once drawn. When it is drawn like sram_row, the
+   capacitor can be made smaller by what its det, del1 and del2 tracks add.
+   The wider header leaks a sixth more than the 12 um one, and ``leakage``
+   and ``supply_current`` were not rerun for this change.
 
 Decks with 1 um nfets drew their gate contacts on the diffusion
    The first GDS had 10 DRC errors (licon.5, nsdm/psdm overlap, li.3) at two

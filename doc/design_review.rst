@@ -86,7 +86,7 @@ added cases 11 to 14. "Not yet" means no bench covers the finding today.
      - A pfet_01v8 header leaks about 29 nA/um into VDDL and eats the leakage
        cut.
      - serious
-     - The header is a pfet_01v8_hvt, 12 um wide.
+     - The header is a pfet_01v8_hvt, 14 um wide.
      - ``leakage`` prints ``header_leakage_na`` beside ``cut_pct``.
    * - 10
      - The whole-macro benches overrun the CPU budget.
