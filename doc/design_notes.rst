@@ -615,15 +615,14 @@ Read access with the extracted row
    source and drain on VSS puts about 65 fF of gate on del1, several times
    that node's 8 fF of drawn wiring, so the stage is nearly as slow on the
    schematic as on the layout. It is charged through a pfet_01v8_hvt 1.68 um
-   wide, whose current falls with the hvt header's at the slow pfet corners,
-   where VCELL settles last. The devices that drive the drawn tracks on the
+   wide, so that the delay follows the hvt header's drive over the corners. The devices that drive the drawn tracks on the
    edge that releases the wordline are two to three times wider than before.
    The detector's pull-down is 0.84/0.5 with its pull-up at 4 um, which keeps
    their ratio and so the trip. del2's pull-down is 1.26 um and VWF's pull-up
    3.36 um. The edges that reset the chain keep their small devices. The
    header is 14 um, seven 2 um devices, so VCELL settles sooner and the delay
-   has less to cover. Without the wider header the capacitor needed for the
-   canary at every corner left the drawn row's wordline at 2.73 ns.
+   has less to cover. With the 12 um header, the capacitor that met the
+   canary at ss, sf and ff left the drawn row's wordline at 2.73 ns.
 
    In the table the wordline figure is the far-end half-swing time after
    DEC_B falls, in ``benches/row_edges_drawn.sp`` on the extracted row at ss,
