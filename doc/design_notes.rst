@@ -483,6 +483,56 @@ Controller locks above the bench's own search (open)
 Runs outside CI
 ---------------
 
+Crossings
+   ``make crossings`` runs the shortest bench of each block at four
+   crossings of the specification's ranges: ss at 0 C and 1.98 V with
+   resistors and capacitors high (slow_cold_high), ff at 70 C and 1.62 V with
+   them low (fast_hot_low), ff at 70 C and 1.98 V with passives high
+   (fast_passives_high) and ss at 0 C and 1.62 V with passives low
+   (slow_passives_low). The benches were run one at a time with ``signoff sim
+   crossings/crossings.toml BENCH --corner`` and the four corners, the drawn
+   row extracted and the rest schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Figure
+        - Range over the crossings
+        - Worst at
+      * - generator_loop
+        - phase margin, at least 60 deg
+        - 67.4 to 77.5 deg
+        - slow_passives_low
+      * - sense_offset, 30 samples
+        - sigma, at most 15 mV
+        - 6.4 to 9.3 mV
+        - fast_passives_high
+      * - row_edges
+        - wl_lead, at most 50 mV
+        - 13.9 to 17.0 mV
+        - slow_passives_low
+      * - row_edges
+        - VCELL gap, at most 50 mV
+        - 33.7 to 44.8 mV
+        - fast_passives_high
+      * - read_access
+        - at most 6 ns
+        - 3.05 to 5.90 ns
+        - slow_passives_low
+      * - hold_margin, nominal
+        - snm_mv at the lock, at least 25 mV
+        - 133.1 to 146.0 mV
+        - slow_passives_low
+      * - hold_margin, nominal
+        - canary limit, at least 327 mV
+        - 302.9 to 452.4 mV, missed at both ss crossings
+        - slow_cold_high
+
+   Every row holds at the crossings but the canary's limit, which misses at
+   ss as it does at the ss corner. read_access at slow_passives_low is
+   5.90 ns, the same as at ss.
+
 VREF at the ends of its tolerance
    ``make vref`` runs hold_margin with VREF at 1.17 and 1.23 V at each
    corner, nominal devices only (schematic). The lock, the worst cell's
