@@ -40,10 +40,11 @@ test:
 function:
 	signoff sim signoff/sram.toml function --corner $(CORNER)
 
+# Six runs at a time, since a whole-macro deck holds about 3 GB
 signoff:
 	status=0; \
-	signoff run signoff/sram.toml || status=1; \
-	signoff run signoff/row.toml || status=1; \
+	signoff run signoff/sram.toml -j 6 || status=1; \
+	signoff run signoff/row.toml -j 6 || status=1; \
 	exit $$status
 
 check: build test signoff

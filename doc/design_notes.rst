@@ -398,65 +398,82 @@ Canary VCELL kicked by the bitlines (open)
 CPU time of the benches
 -----------------------
 
-Each is one corner, one thread, user plus system time of ``signoff sim``
-under ``/usr/bin/time -v``. The CI column counts every corner and sample a
-configuration runs.
+The figures below come from one ``signoff run signoff/sram.toml -j 6`` of
+the whole configuration in a clean clone, with the drawn row extracted into
+every macro bench, while two other simulations ran beside it. Each run is
+one ngspice thread, so its wall time is close to its CPU time. The whole run
+took 53 minutes of wall time and 288 CPU minutes (17,035 s user and 226 s
+system under ``/usr/bin/time``). signoff/row.toml took 43 CPU seconds.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner
-     - CPU time
+     - One corner
+     - Runs in CI
      - In CI
    * - function (search, 70-cycle pattern, 6-cycle repeat at reltol 1e-4)
-     - tt
-     - 12.5 min (0.3, 10.1 and 2.0)
-     - about 63 min, if the other corners cost the same
-   * - row_edges, both rows, codes 15 and 0, reltol 1e-4
-     - tt
-     - 11 s (9 to 11 s over the corners)
-     - 0.9 min
-   * - row_edges of the drawn row
-     - tt
-     - 5.4 s (5 to 8 s over the corners)
-     - 0.5 min
+     - 27.7 to 29.4 min
+     - 5
+     - 145 min
+   * - calibration, run ends four cycles after the lock
+     - 14.2 min at fs (102 cycles) to 22.9 min at ss (190 cycles)
+     - 5
+     - 99 min
+   * - hold_margin, nominal and two mismatch samples
+     - 1.2 to 2.5 min a run
+     - 15
+     - 27 min
    * - read_access, codes 0 and 15, reltol 1e-4
-     - ss
-     - 4.2 min
-     - 4.2 min
+     - 6.5 min for code 0 alone at ss (3.0 GB resident)
+     - 1
+     - about 13 min
    * - supply_current, 10 cycles
-     - tt
-     - 1.5 min
-     - 1.5 min
+     - 3.2 min
+     - 1
+     - 3.2 min
    * - leakage (search and two gmin runs)
-     - ff
-     - 1.5 min
-     - 1.5 min
-   * - sense_offset, 30 samples
-     - tt
-     - 1.6 min (3.2 s a sample)
      - 1.6 min
-   * - canary search on the small deck
-     - tt
-     - 16 s
-     - in the benches above
-   * - calibration, PWL clock, run ends four cycles after the lock
-     - tt, fs
-     - 8.4 min at tt (lock at code 0 after 190 cycles), 4.9 min at fs (lock
-       at code 10 after 102 cycles), its own canary search included
-     - about 35 min, if the other corners cost the same
+     - 1
+     - 1.6 min
+   * - sense_offset, 30 samples at tt
+     - 0.1 min a sample
+     - 30
+     - 3 min
+   * - row_edges, both rows, codes 15 and 0
+     - 0.5 to 0.6 min
+     - 5
+     - 3 min
    * - generator_loop
-     - tt
-     - 2 s
+     - under 0.1 min
+     - 5
      - 0.2 min
 
-Together these come to about 73 CPU minutes. With hold_margin (10 runs) and
-calibration (5 runs) at about 2 and 6 minutes a run, the whole of CI is
-about 123 CPU minutes against 150. function is above its share of 10
-minutes a corner. Its pattern alone takes 10.1 minutes with bypass and a
-20 ns maximum step (6,634 time points at about 91 ms each), and was not run
-at the other corners.
+function's pattern takes 6,644 time points at about 157 ms each, against
+91 ms with the schematic row. calibration's controller deck takes 18,920 time
+points at tt, about 4 Newton iterations a point, and 11 ms of device
+evaluation an iteration (``rusage`` over its first 5 us). A run of its first
+20 us took the same time with the schematic row in place of the extracted
+one and with ngspice's default gmin and abstol, so neither the extraction nor
+the tolerances set its cost.
+
+CI over its budget (open)
+   The whole of CI takes about 290 CPU minutes against 150, and would need
+   about 145 minutes on a 2-core machine, more than CI's 120. Attempts, each
+   kept: bypass and a 20 ns maximum step on the macro decks (function 1.32
+   times faster); hold_margin split into a canary deck at every code and a
+   cell deck at four codes (2.1 times), then each sweep ended 0.16 V above its
+   code's VDDL (7.5 to 3.8 CPU minutes at tt for three runs, figures
+   unchanged); leakage on one even, one odd and the canary row (from over 20
+   minutes to 1.6); calibration ending four cycles after the lock. function
+   and calibration alone take 244 minutes, and no further lever has been
+   tried.
+
+Memory of the macro decks
+   The read_access deck holds 3.0 GB, and function about as much. In the run
+   above, with eight simulations at once, the kernel stopped read_access at
+   ss for lack of memory, so its figure was not measured there. ``make
+   signoff`` now runs six simulations at a time.
 
 Time-outs under a full sign-off run
    In the first full run the function and read_access benches were stopped by
@@ -471,14 +488,16 @@ Hold bench file names
    gave snm_mv 213.1 at locked code 9, a canary limit of 506.8 mV and a gap of
    376.6 mV over the worst ordinary cell, in 20 CPU minutes for the sample.
 
-Controller locks above the bench's own search (open)
+Controller locked above the bench's own search
    With the bitline-leaker canary the calibration bench's controller saw its
    first failing read at code 12 at tt and locked at 14, while the bench's own
-   transient search on the small deck found its first flip lower and locked at
-   10. At ff the controller failed at code 14 and raised cal_error against a
-   search lock of 9. The reads through the sense amplifiers fail before the
-   canary's static limit. The cause is not yet found, and the project row
-   calibration_agrees holds it open.
+   transient search found its first flip lower and locked at 10. The cause
+   was the PULSE clock (see "Calibration clock lost edges") and the canary's
+   bitline coupling. With the PWL clock and the redesigned canary the
+   controller locks at 0, 0, 7, 0 and 10 at tt, ss, ff, sf and fs, the codes
+   of the bench's own search, in 190, 190, 135, 190 and 102 cycles
+   (``signoff run signoff/sram.toml -j 6``, schematic apart from the drawn
+   row).
 
 Runs outside CI
 ---------------

@@ -36,33 +36,68 @@ doc/design_notes.rst.
 
 ## Results
 
-All figures come from schematic simulations (the row is not drawn yet) with
-the runs named. The full table over corners is written by `make signoff` to
-build/signoff/sram/spec/table.md. Rows not yet met are listed in signoff/pending.
+Every figure below comes from one `signoff run signoff/sram.toml -j 6` and
+one `signoff run signoff/row.toml -j 6` in a clean clone, except where the
+run column says otherwise. In the macro benches (function, row_edges,
+read_access, supply_current, leakage, calibration) the row is the drawn
+`sram_row` extracted from its layout, and every other block is schematic.
+signoff's own table calls those figures schematic, because the other blocks
+are. hold_margin, sense_offset and generator_loop are schematic. Rows that
+are not met are listed in signoff/pending.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| Function, bits read back right | 512 | 512 | tt | `signoff sim signoff/sram.toml function --corner tt` |
-| Wordline above VCELL, whole pattern | at most 50 mV | 19.5 mV | tt | same run |
-| Wordline minus VCELL at the far ends, codes 15 and 0 | at most 50 mV | 5.8 to 20.3 mV | all five | row_edges in the first `make check` |
-| VDDH less VCELL as the wordline rises (project row) | at most 50 mV | 32.2 to 46.2 mV | all five | same run |
-| Far-end wordline and VCELL swing (project rows) | at least 90% | 100.8% and 102.7% or more | all five | same run |
-| Read access, code 0 | at most 6 ns | 5.0 ns | ss | read_access in the first `make check` (code 15 did not finish) |
-| Sense-amplifier offset sigma, 30 samples | at most 15 mV | 8.5 mV | tt | sense_offset in the first `make check` |
-| Hold noise margin at the locked code, one mismatch sample | at least 25 mV | 213 mV at code 9 | tt | `signoff sim signoff/sram.toml hold_margin --corner tt` (second sample timed out) |
-| Generator phase margin | at least 60 deg | 74.8 deg | tt | generator_loop during design |
-| Calibration lock | at most 200 cycles | 190 cycles | tt | calibration during design, with an earlier canary that never failed |
+| Row | Limit | tt | ss | ff | sf | fs | Source |
+|---|---|---|---|---|---|---|---|
+| Bits read back right (function) | at least 512 | 544 | 544 | 544 | 544 | 544 | extracted row |
+| Bits wrong or mid-rail (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted row |
+| Wordline above VCELL, whole pattern, mV | at most 50 | 17.6 | 19.6 | 24.9 | 22.1 | 16.6 | extracted row |
+| Wordline minus VCELL at the far ends, mV (row_edges) | at most 50 | 15.9 | 17.0 | 14.3 | 12.2 | 18.0 | extracted row and schematic canary row |
+| Wordline minus VCELL, drawn row alone, mV (row.toml) | at most 50 | 10.6 | 13.1 | 9.1 | 9.9 | 13.7 | extracted row |
+| VDDH less VCELL as the wordline rises, mV (project row) | at most 50 | 39.2 | 33.7 | 44.8 | 47.7 | 29.8 | extracted row and schematic canary row |
+| Far-end wordline and VCELL swing, % (project rows) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | extracted row |
+| Read access, ns | at most 6 | | 5.90 | | | | extracted row, `signoff sim signoff/sram.toml read_access --corner ss` (code 0; 5.89 at code 15) |
+| Sense-amplifier offset sigma, 30 samples, mV | at most 15 | 7.9 | | | | | schematic |
+| Worst hold margin of 256 mismatched cells at the lock, mV | at least 25 | 94.7 | 107.4 | 110.4 | 146.4 | 124.1 | schematic, two samples |
+| Lowest canary limit, mV (project row) | at least 327 | 346.8 | **302.9** | 452.6 | 430.8 | 534.1 | schematic, nominal |
+| Leakage cut, % | at least 40 | | | 79.2 | | | extracted row |
+| Calibration lock, cycles | at most 200 | 190 | 190 | 135 | 190 | 102 | extracted row |
+| Locked code, controller and own search agree | | 0 | 0 | 7 | 0 | 10 | extracted row |
+| Supply current at 10 MHz, uA | at most 60 | 54.6 | | | | | extracted row |
+| Generator phase margin, deg | at least 60 | 74.8 | 72.5 | 73.9 | 75.1 | 68.5 | schematic |
+
+The canary's limit at ss is the one locked row that is missed. At ss, tt and
+sf the canary also does not flip within the controller's wait, so the
+calibration locks at code 0 there, where the worst cell still holds. VDDL
+moves by 28 to 47 mV on average under 10 MHz accesses against 10 mV, and the
+whole of CI takes about 290 CPU minutes against 150. These are listed in
+signoff/pending, and doc/design_notes.rst records the attempts. The stretch
+rows are missed at read access (4 ns) and canary gap (60 mV, 160 to 377 mV
+nominal), and met at leakage cut (50%).
+
+The shortest bench of each block was also run at four crossings of supply,
+temperature, process and passives, and hold_margin with VREF at 1.17 and
+1.23 V (`make crossings` and `make vref`, outside CI). Their results are in
+doc/design_notes.rst.
+
+## Layout
+
+The row (16 bitcells with the front and back circuits) is drawn in Magic by
+layout/sram_row.tcl, 152.5 by 17.6 um. `make layout` builds its GDS, which
+is never committed, and signoff/row.toml checks it for DRC and LVS and
+simulates its extracted netlist.
+
+![sram_row layout](doc/sram_row.png)
 
 ## Use
 
 signoff, the project's sign-off tool, is needed. Only a run whose last line is
-SIGNOFF PASS is signed off. ngspice, Icarus Verilog and the SKY130 kit under
-$PDK_ROOT are needed as well.
+SIGNOFF PASS is signed off. ngspice, Icarus Verilog, Magic, Netgen, KLayout
+and the SKY130 kit under $PDK_ROOT are needed as well.
 
 | Command | What it does |
 |---|---|
 | `make function` | the main job: the whole macro writes and reads its pattern at tt |
 | `make test` | the measurement tests |
 | `make check` | builds everything, runs the tests, then `signoff run` on each configuration |
+| `make crossings`, `make vref` | the runs outside CI at the crossings and at both ends of VREF |
 
 `.ci/run` installs what it uses and calls `make check`.
