@@ -45,7 +45,8 @@ Review of the plan
      - serious
      - The canary's limit lies at least 40 mV above the worst ordinary cell.
      - ``hold_margin`` prints ``canary_gap_mv`` beside ``snm_mv`` with two
-       mismatch samples a corner. The VREF crossing run is not yet done.
+       mismatch samples a corner. ``make vref`` runs it with VREF at 1.17 and
+       1.23 V (design notes, "VREF at the ends of its tolerance").
    * - 4
      - A first failure at code 14 backs off to 16, which wraps to code 0.
      - serious
@@ -58,8 +59,8 @@ Review of the plan
      - moderate
      - OTA tail of about 12 uA, hvt headers.
      - ``function`` and ``supply_current`` print the VDDL mean and peak
-       deviation from its idle value. The deviation is above 10 mV (19.6 mV mean
-       at tt in the function run), and stays open.
+       deviation from its idle value. The deviation is above 10 mV (34.8 mV
+       mean at tt in the function run), and stays open.
    * - 6
      - A VCELL detector referred to VSS trips while the row is dormant at code
        15, or cannot trip close to VDDH.
