@@ -61,6 +61,10 @@ Ports
    * - CANARY
      - input
      - selects the canary row in place of A
+   * - CAL
+     - input
+     - high from reset until the controller locks, enables the canary's aid
+       while the canary row is not selected
    * - A[3:0]
      - input
      - row address
@@ -129,4 +133,5 @@ Figures
 -------
 
 The results table in the README names each figure and the run that made it.
-Every figure so far comes from the schematic.
+The macro benches run the drawn row extracted from its layout, and every
+other block from its schematic.

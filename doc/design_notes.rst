@@ -323,7 +323,11 @@ Canary row missed the settled-VCELL row
    bitline-fed leaker. With the redesigned canary and the extracted
    ``sram_row``, ``signoff sim signoff/sram.toml row_edges --corner C`` gives
    a gap of 37.1, 31.7, 45.3, 44.7 and 29.0 mV and a lead of 15.4, 16.6, 13.9,
-   11.8 and 17.6 mV at tt, ss, ff, sf and fs, the worse of the two rows.
+   11.8 and 17.6 mV at tt, ss, ff, sf and fs, the worse of the two rows. After
+   the back circuit's resize for read access (below), ``signoff run
+   signoff/sram.toml -j 6`` gives a gap of 39.2, 33.7, 44.8, 47.7 and 29.8 mV
+   and a lead of 15.9, 17.0, 14.3, 12.2 and 18.0 mV, the canary row setting
+   the gap at every corner.
 
 Drawn-row bench kept separate
    signoff/row.toml judges only sram_row, whose extracted netlist has no
