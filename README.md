@@ -36,9 +36,9 @@ doc/design_notes.rst.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sram.toml -j 6` and
-one `signoff run signoff/row.toml -j 6` in a clean clone, except where the
-run column says otherwise. In the macro benches (function, row_edges,
+Every figure below comes from `.ci/run` in a clean clone, whose `make check`
+runs `signoff run signoff/sram.toml -j 6` and `signoff run signoff/row.toml
+-j 6`. In the macro benches (function, row_edges,
 read_access, supply_current, leakage, calibration) the row is the drawn
 `sram_row` extracted from its layout, and every other block is schematic.
 signoff's own table calls those figures schematic, because the other blocks
@@ -54,7 +54,7 @@ are not met are listed in signoff/pending.
 | Wordline minus VCELL, drawn row alone, mV (row.toml) | at most 50 | 10.6 | 13.1 | 9.1 | 9.9 | 13.7 | extracted row |
 | VDDH less VCELL as the wordline rises, mV (project row) | at most 50 | 39.2 | 33.7 | 44.8 | 47.7 | 29.8 | extracted row and schematic canary row |
 | Far-end wordline and VCELL swing, % (project rows) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | extracted row |
-| Read access, ns | at most 6 | | 5.90 | | | | extracted row, `signoff sim signoff/sram.toml read_access --corner ss` (code 0; 5.89 at code 15) |
+| Read access, ns | at most 6 | | 5.90 | | | | extracted row, slower of codes 0 and 15 |
 | Sense-amplifier offset sigma, 30 samples, mV | at most 15 | 7.9 | | | | | schematic |
 | Worst hold margin of 256 mismatched cells at the lock, mV | at least 25 | 94.7 | 107.4 | 110.4 | 146.4 | 124.1 | schematic, two samples |
 | Lowest canary limit, mV (project row) | at least 327 | 346.8 | **302.9** | 452.6 | 430.8 | 534.1 | schematic, nominal |
