@@ -384,10 +384,10 @@ Mid-rail DOUT counted as a good bit
 Settled lead of the function pattern
    The 70-cycle pattern runs at the default reltol with bypass and a 20 ns
    maximum step. Its last four accesses (the all-ones and all-zeros words)
-   are repeated in a short deck at reltol 1e-4 without bypass. The lead of
-   the repeat less the pattern's lead over the same accesses is the shift
-   that the tolerance causes, and wl_lead_mv is the pattern's worst plus that
-   shift, or the repeat's own lead where it is larger. At tt the ordinary
+   are repeated in a short deck at reltol 1e-4 without bypass. The repeat's
+   wordline-over-VCELL figure less the pattern's over the same accesses is
+   the shift that the tolerance causes, and wl_lead_mv is the pattern's worst
+   plus that shift, or the repeat's own figure where it is larger. At tt the ordinary
    rows' lead on those accesses went from 13.8 to 30.1 mV, and the pattern's
    worst ordinary row read 20.3 mV, so their settled lead is about 36.6 mV.
 
