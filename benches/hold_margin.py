@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""hold_margin bench: canary butterflies at every code, then the ordinary cells at codes 0, 1 and the lock."""
+"""hold_margin bench: canary butterflies at every code, then the ordinary cells at four codes."""
 import math
 import sys
 from pathlib import Path
@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hagstone import ngspice  # noqa: E402
+from hagstone.calibration import code_volts  # noqa: E402
 from hagstone.table import TableError  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -17,12 +18,12 @@ CANARIES = post.CANARIES
 CELLS = post.CELLS
 
 
-def sweep_end(code):
-    """Input sweep end, 0.16 V past the code's nominal VDDL, on the 20 mV grid.
+def sweep_end(code, vref=1.2):
+    """Input sweep end, 0.16 V past the code's VDDL, on the 20 mV grid.
 
     Points above VDDL only repeat the rails, and they cost a third of the run.
     """
-    return math.ceil((0.3 + code * 0.4 / 15 + 0.16) / 0.02) * 0.02
+    return math.ceil(round((code_volts(code) * vref / 1.2 + 0.16) / 0.02, 6)) * 0.02
 
 
 def deck(environment, halves, codes, title):
@@ -52,7 +53,7 @@ def deck(environment, halves, codes, title):
         for bit in range(4):
             level = vdd if (code >> bit) & 1 else 0.0
             lines.append(f"alter vcode{bit} dc = {level}\n")
-        lines.append(f"dc vx -0.1 {sweep_end(code):.2f} 0.02\n")
+        lines.append(f"dc vx -0.1 {sweep_end(code, environment.vref):.2f} 0.02\n")
         lines.append(f"wrdata sweep_{code} v(vddl) {' '.join(outputs)}\n")
         lines.append("destroy all\n")
     lines.append(".endc\n.end\n")

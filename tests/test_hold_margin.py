@@ -115,3 +115,16 @@ def test_cell_closed_at_the_low_codes_gets_a_limit_between_codes(cases):
     limits = [0.200] * (post.CELLS - 1) + [0.400]
     write_cells(folder, limits, [0, 1, 5, 6])
     assert post.cell_figures(folder, [0, 1, 5, 6], 6)["limit"] == pytest.approx(0.400, abs=0.003)
+
+
+def test_sweep_ends_just_above_vddl():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import hold_margin
+
+    for code in range(16):
+        for vref in (1.17, 1.2, 1.23):
+            vddl = (0.30 + code * 0.40 / 15) * vref / 1.2
+            end = hold_margin.sweep_end(code, vref)
+            assert vddl + 0.16 - 1e-9 <= end < vddl + 0.18
+            assert end / 0.02 == pytest.approx(round(end / 0.02))
+    assert hold_margin.sweep_end(15, 1.23) > hold_margin.sweep_end(15, 1.17)
