@@ -133,12 +133,12 @@ def flat_deck(environment, gmin):
     text = ["flat rows with every cell supply at VDDH\n", environment.includes(),
             f".option klu gmin={gmin:g} abstol={gmin:g}\n",
             f"Vvddh vddh 0 {vdd}\n", "Rprecharge 0 pre_b 10k\n"]
-    # the canary's aid is off, as after the lock
     for g in GROUPS:
-        cell = "0 canary_cell" if g == "canary" else "bitcell"
+        # the canary's aid input is held low, as after the lock
+        cell, aid = ("canary_cell", " 0") if g == "canary" else ("bitcell", "")
         text.append(f"\n* {g} row\n")
         for c in range(COLUMNS):
-            text.append(f"Xcell_{g}_{c} bl{c}_{g} blb{c}_{g} 0 vddh_{g} vddh_{g} 0 {cell}\n")
+            text.append(f"Xcell_{g}_{c} bl{c}_{g} blb{c}_{g} 0 vddh_{g} vddh_{g} 0{aid} {cell}\n")
         text.append(supplies(g, False))
     text.append(initial(vdd, None))
     text.append(ending(current_vectors(False, None), None, "flat"))

@@ -5,7 +5,7 @@
 * The pull-up is referred to VDDH and holds det high until VCELL is within
 * about one PMOS threshold of VDDH, whatever the VDDL code. The pull-down is
 * enabled only while the header is on, so a dormant row draws no current here.
-XMdp det vcell vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the pull-down's ratio, sets the trip near VDDH
+XMdp det vcell vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong against the pull-down, sets the trip near VDDH
 XMdn det vsel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long, but drives the drawn det track
 
 * settling delay, so the last tens of millivolts of VCELL arrive before the wordline
