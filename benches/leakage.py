@@ -69,7 +69,8 @@ def kinds(dormant):
 def headers(netlist):
     """Header device paths of each group; the canary row is never drawn."""
     ordinary = macro.row_headers(netlist)
-    return {g: [macro.HEADER] if g == "canary" else ordinary for g in GROUPS}
+    canary = macro.row_headers(netlist, "canary_row")
+    return {g: canary if g == "canary" else ordinary for g in GROUPS}
 
 
 def current_vectors(dormant, devices):

@@ -16,7 +16,6 @@ START = 300e-9
 LEAD = 50e-9
 SAMPLE = 90e-9
 DOUT_FF = 15
-HEADER = "xfront.xmhdr.msky130_fd_pr__pfet_01v8_hvt"
 MAX_STEP = 20e-9
 LOW_SHARE = 0.2
 HIGH_SHARE = 0.8
@@ -33,27 +32,42 @@ def row_names():
     return [f"xrow{r}" for r in range(ROWS)] + ["xcanary"]
 
 
+def subcircuit(netlist, name):
+    """Body of the first definition of a subcircuit in a netlist file."""
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(rf"^\.subckt {name}\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise ValueError(f"{netlist} defines no {name}")
+    return match.group(1)
+
+
 def drawn_row(netlist):
     """True when the netlist's sram_row is a flat extraction, whose cell nodes read xcell0_q."""
-    text = Path(netlist).read_text(errors="replace")
-    match = re.search(r"^\.subckt sram_row\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if match is None:
-        raise ValueError(f"{netlist} defines no sram_row")
-    return re.search(r"\bxcell\d+_qb?\b", match.group(1)) is not None
+    return re.search(r"\bxcell\d+_qb?\b", subcircuit(netlist, "sram_row")) is not None
 
 
-def row_headers(netlist):
-    """Paths of the header devices inside one sram_row, schematic or extracted."""
-    text = Path(netlist).read_text(errors="replace")
-    match = re.search(r"^\.subckt sram_row\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if match is None:
-        raise ValueError(f"{netlist} defines no sram_row")
-    if not drawn_row(netlist):
-        return [HEADER]
-    found = re.findall(r"^(x\S+)\s.*\bsky130_fd_pr__pfet_01v8_hvt\b", match.group(1), re.MULTILINE | re.IGNORECASE)
+def _headers(body, gate):
+    """Names and models of the pfets in body driven by gate with a terminal on vcell."""
+    found = []
+    for line in body.splitlines():
+        words = line.lower().split()
+        if len(words) < 6 or not words[0].startswith("x") or "pfet" not in words[5]:
+            continue
+        if words[2] == gate and "vcell" in (words[1], words[3]):
+            found.append(f"{words[0]}.m{words[5]}")
+    return found
+
+
+def row_headers(netlist, row="sram_row"):
+    """Paths of the header devices inside one row, schematic or extracted, whatever their pfet."""
+    if row == "sram_row" and drawn_row(netlist):
+        found = _headers(subcircuit(netlist, row), "xfront_hg")
+    else:
+        subcircuit(netlist, row)
+        found = [f"xfront.{path}" for path in _headers(subcircuit(netlist, "row_front"), "hg")]
     if not found:
-        raise ValueError(f"{netlist}: the extracted sram_row has no header device")
-    return [f"{name.lower()}.msky130_fd_pr__pfet_01v8_hvt" for name in found]
+        raise ValueError(f"{netlist}: {row} has no header device")
+    return found
 
 
 def cell_node(row_path, column, side, drawn):

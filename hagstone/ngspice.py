@@ -37,6 +37,10 @@ class Environment:
             self.vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
         except ValueError:
             raise SimulationError(f"SIGNOFF_VREF is not a number: {os.environ['SIGNOFF_VREF']!r}") from None
+        try:
+            self.temp = float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None
+        except ValueError:
+            raise SimulationError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
         self.root = Path(__file__).resolve().parent.parent
         for path in (self.header, self.netlist):
             if not path.is_file():

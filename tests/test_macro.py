@@ -116,6 +116,14 @@ SCHEMATIC_ROW = """.subckt sram_row dec_b wla vddh vddl vss
 Xfront dec_b vwf vsvf vsel vcell wl vddh vddl vss row_front
 Xcell0 bl0 blb0 wl vcell vcell vss bitcell
 .ends sram_row
+.subckt row_front dec_b vwf vsvf vsel vcell wl vddh vddl vss
+XMvsp vsel hg vddh vddh sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMhdr vcell hg vddh vddh sky130_fd_pr__pfet_01v8_hvt w=14 l=0.15 $ header
+XMwlp wl wlb vcell vddh sky130_fd_pr__pfet_01v8 w=2 l=0.15
+.ends row_front
+.subckt canary_row dec_b cal wla vddh vddl vss
+Xfront dec_b vwf_near vsvf_near vsel_near vcell_near wl_near vddh vddl vss row_front
+.ends canary_row
 """
 
 EXTRACTED_ROW = """.subckt sram_row dec_b wla vddh vddl vss
@@ -140,14 +148,28 @@ def test_schematic_row_keeps_hierarchical_names(cases):
     path = netlist(cases, "row_schematic.spice", SCHEMATIC_ROW)
     assert not macro.drawn_row(path)
     assert macro.cell_node("xmacro.xrow3", 5, "qb", False) == "xmacro.xrow3.xcell5.qb"
-    assert macro.row_headers(path) == [macro.HEADER]
+    assert macro.row_headers(path) == ["xfront.xmhdr.msky130_fd_pr__pfet_01v8_hvt"]
+    assert macro.row_headers(path, "canary_row") == ["xfront.xmhdr.msky130_fd_pr__pfet_01v8_hvt"]
+
+
+def test_standard_header_is_found_too(cases):
+    path = netlist(cases, "row_standard.spice", SCHEMATIC_ROW.replace("01v8_hvt", "01v8"))
+    assert macro.row_headers(path) == ["xfront.xmhdr.msky130_fd_pr__pfet_01v8"]
+    path = netlist(cases, "row_extracted_standard.spice", EXTRACTED_ROW.replace("01v8_hvt", "01v8"))
+    assert macro.row_headers(path) == ["x20.msky130_fd_pr__pfet_01v8", "x28.msky130_fd_pr__pfet_01v8"]
+
+
+def test_row_without_header_fails(cases):
+    path = netlist(cases, "row_headless.spice", SCHEMATIC_ROW.replace("XMhdr vcell hg", "XMhdr vcell hgb"))
+    with pytest.raises(ValueError):
+        macro.row_headers(path)
 
 
 def test_extracted_row_names_and_headers(cases):
     path = netlist(cases, "row_extracted.spice", EXTRACTED_ROW)
     assert macro.drawn_row(path)
     assert macro.cell_node("xmacro.xrow3", 5, "q", True) == "xmacro.xrow3.xcell5_q"
-    # only the hvt devices of sram_row, in netlist order, not those of another cell
+    # only the header devices of sram_row, in netlist order, not those of another cell
     assert macro.row_headers(path) == ["x20.msky130_fd_pr__pfet_01v8_hvt",
                                        "x28.msky130_fd_pr__pfet_01v8_hvt"]
 

@@ -1,0 +1,351 @@
+"""Block runs of the model bench, its array run, and the parameters that they give."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from hagstone import macro, model, ngspice  # noqa: E402
+from hagstone.butterfly import hold_margin, lobes  # noqa: E402
+from hagstone.measure import lost_cells  # noqa: E402
+from hagstone.table import TableError  # noqa: E402
+
+import hold_margin as hold_bench  # noqa: E402
+import hold_margin_post as hold_post  # noqa: E402
+
+ROWS = model.ROWS
+COLUMNS = model.COLUMNS
+LEAKAGE_CODES = (0, 5, 10, 15)
+CELL_CODES = (6, 12)
+CANARY_CODES = (12, 15)
+CELLS = 32
+TERMINALS = ("id", "ibd", "ibs")
+
+# The butterflies count no current, but a dormant cell's off devices carry
+# a few femtoamperes at 0 C, so their gmin is kept 1000 times below that.
+BUTTERFLY_GMIN = 1e-18
+
+# Inner nodes of a dormant canary cell with its aid off, as shares of VDDL
+CANARY_INNER = {"xleft.source": 0.5, "xleft.between": 0.05, "xright.mid": 0.0,
+                "xright.stack0": 1.0, "xright.stack1": 1.0, "xright.stack2": 1.0}
+
+
+class Deck:
+    """Lines of a deck and the named vectors that its operating point writes."""
+
+    def __init__(self, title, environment, gmin):
+        self.lines = [f"{title}\n", environment.includes(),
+                      f".option klu gmin={gmin:g} abstol={gmin:g}\n",
+                      f"Vvddh vddh 0 {environment.vdd}\n"]
+        self.names = []
+        self.vectors = []
+        self.cells = []
+
+    def add(self, *lines):
+        self.lines += [line + "\n" for line in lines]
+
+    def save(self, name, vector):
+        self.names.append(name)
+        self.vectors.append(vector)
+
+    def cell(self, label, q, qb, bit):
+        """A stored bit, checked at the operating point."""
+        self.save(f"q_{label}", f"v({q})")
+        self.save(f"qb_{label}", f"v({qb})")
+        self.cells.append((label, bit))
+
+    def text(self, table):
+        # A transient at this abstol spends its steps on nodes that drift by
+        # femtoamperes, so the currents come from an operating point. The
+        # nodesets steer it to the stored data, which is checked afterwards.
+        return "".join(self.lines) + f".control\nop\nwrdata {table} {' '.join(self.vectors)}\n.endc\n.end\n"
+
+
+def operating_point(path, names):
+    """Values of the one line that wrdata writes after an operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2 * len(names):
+        raise TableError(f"{path}: expected one row of {2 * len(names)} fields")
+    try:
+        values = [float(field) for field in rows[0][1::2]]
+    except ValueError as error:
+        raise TableError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(values)):
+        raise TableError(f"{path}: value that is not finite")
+    return dict(zip(names, values))
+
+
+def generator(deck, tag, code, vref):
+    deck.add(f"Vvref{tag} vref_source{tag} 0 {vref:g}", f"Rvref{tag} vref_source{tag} vref{tag} 1k")
+    for bit in range(4):
+        deck.add(f"Rcode{bit}{tag} {'vddh' if (code >> bit) & 1 else '0'} code{bit}{tag} 10k")
+    deck.add(f"Xgenerator{tag} vref{tag} code0{tag} code1{tag} code2{tag} code3{tag} vddl{tag} vddh 0 vddl_gen")
+
+
+def bitlines(tag):
+    return " ".join(f"bl{c}{tag} blb{c}{tag} " for c in range(COLUMNS)).strip()
+
+
+def precharged(deck, tag):
+    """Bitlines of one set precharged from their own zero-volt source."""
+    deck.add(f"Vbitlines{tag} vddh vddh_bitlines{tag} 0")
+    for c in range(COLUMNS):
+        deck.add(f"Xprecharge{c}{tag} bl{c}{tag} blb{c}{tag} pre_b vddh_bitlines{tag} precharge")
+    deck.save(f"bitlines{tag}", f"i(vbitlines{tag})")
+
+
+def cell_nodes(deck, row_path, drawn, bits, level, canary=False):
+    """Nodesets of a row holding bits at level, with its q and qb saved."""
+    for c, bit in enumerate(bits):
+        q = macro.cell_node(row_path, c, "q", drawn)
+        qb = macro.cell_node(row_path, c, "qb", drawn)
+        line = f".nodeset v({q})={level * bit:.4f} v({qb})={level * (1 - bit):.4f}"
+        if canary:
+            line += "".join(f" v({row_path}.xcell{c}.{node})={level * share:.4f}"
+                            for node, share in CANARY_INNER.items())
+        deck.add(line)
+        deck.cell(f"{row_path}_{c}", q, qb, bit)
+
+
+def headers(deck, row_path, devices):
+    for k, path in enumerate(devices):
+        for terminal in TERMINALS:
+            deck.save(f"header{row_path}_{k}_{terminal}", f"@m.{row_path}.{path}[{terminal}]")
+
+
+def header_current(values, row_path, devices):
+    """An off header passes its channel and its junction currents, all from VDDH into VCELL."""
+    return sum(abs(values[f"header{row_path}_{k}_{terminal}"])
+               for k in range(len(devices)) for terminal in TERMINALS)
+
+
+def checked(values, cells):
+    """Fails when a cell, given as (label, bit), has lost its data."""
+    stored = dict(cells)
+    lost = lost_cells(stored, {label: (values[f"q_{label}"], values[f"qb_{label}"]) for label in stored})
+    if lost:
+        raise ngspice.SimulationError(f"{len(lost)} cells lost their data at the operating point, first {lost[0]}")
+
+
+def checkerboard(row):
+    return [(row + c) % 2 for c in range(COLUMNS)]
+
+
+ONES = [1] * COLUMNS
+
+
+# Block runs of the leakage model
+
+def block_deck(environment, gmin):
+    """At each leakage code, a dormant row and the canary row with their own generator;
+    and a flat row of each kind with its cell supply at VDDH."""
+    drawn = macro.drawn_row(environment.netlist)
+    devices = {"row": macro.row_headers(environment.netlist),
+               "canary": macro.row_headers(environment.netlist, "canary_row")}
+    deck = Deck(f"model block run, dormant rows at codes {', '.join(map(str, LEAKAGE_CODES))} and flat rows",
+                environment, gmin)
+    deck.add("Rdeselect vddh dec_b 10k", "Rprecharge 0 pre_b 10k", "Rcal 0 cal 10k")
+
+    for code in LEAKAGE_CODES:
+        tag = f"_c{code}"
+        level = model.code_vddl(code, environment.vref)
+        deck.add("", f"* dormant rows at code {code}, calibration finished")
+        generator(deck, tag, code, environment.vref)
+        deck.save(f"vddl{tag}", f"v(vddl{tag})")
+        deck.add(f"Rwla{tag} vddh wla{tag} 100k")
+        deck.add(f"Xrow{tag} dec_b {bitlines('_r' + tag)} wla{tag} vddh vddl_row{tag} 0 sram_row",
+                 f"Vvddl_row{tag} vddl{tag} vddl_row{tag} 0")
+        deck.save(f"vddl_row{tag}", f"i(vvddl_row{tag})")
+        precharged(deck, "_r" + tag)
+        headers(deck, f"xrow{tag}", devices["row"])
+        cell_nodes(deck, f"xrow{tag}", drawn, checkerboard(0), level)
+        deck.add(f"Xcanary{tag} dec_b cal {bitlines('_k' + tag)} wla{tag} vddh vddl_canary{tag} 0 canary_row",
+                 f"Vvddl_canary{tag} vddl{tag} vddl_canary{tag} 0")
+        deck.save(f"vddl_canary{tag}", f"i(vvddl_canary{tag})")
+        precharged(deck, "_k" + tag)
+        headers(deck, f"xcanary{tag}", devices["canary"])
+        cell_nodes(deck, f"xcanary{tag}", False, ONES, level, canary=True)
+
+    # the canary's aid input is held low, as after the lock
+    deck.add("", "* flat rows")
+    for kind, cell, aid in (("cell", "bitcell", ""), ("canary", "canary_cell", " 0")):
+        deck.add(f"Vflat_{kind} vddh vcell_{kind} 0")
+        deck.save(f"flat_{kind}", f"i(vflat_{kind})")
+        for c in range(COLUMNS):
+            deck.add(f"Xflat_{kind}_{c} bl{c}_f{kind} blb{c}_f{kind} 0 vcell_{kind} vcell_{kind} 0{aid} {cell}")
+        precharged(deck, f"_f{kind}")
+        for c, bit in enumerate(ONES if kind == "canary" else checkerboard(0)):
+            node = f"xflat_{kind}_{c}"
+            deck.add(f".nodeset v({node}.q)={environment.vdd * bit:g} v({node}.qb)={environment.vdd * (1 - bit):g}")
+            deck.cell(node, f"{node}.q", f"{node}.qb", bit)
+    return deck, devices
+
+
+def block_leakage(values, devices):
+    """The leakage section of a parameter file from the block run's values."""
+    # What a row takes from its VCELL is what comes in through its header
+    # and its VDDL switch, so a header that pushes into VDDL leaves the
+    # cells' share as it is.
+    section = {name: [] for name in ("vddl_v", "cell_supply_a", "cell_bitlines_a", "header_a",
+                                     "canary_supply_a", "canary_bitlines_a", "canary_header_a")}
+    for code in LEAKAGE_CODES:
+        tag = f"_c{code}"
+        row_header = header_current(values, f"xrow{tag}", devices["row"])
+        canary_header = header_current(values, f"xcanary{tag}", devices["canary"])
+        section["vddl_v"].append(values[f"vddl{tag}"])
+        section["cell_supply_a"].append((values[f"vddl_row{tag}"] + row_header) / COLUMNS)
+        section["cell_bitlines_a"].append(values[f"bitlines_r{tag}"] / COLUMNS)
+        section["header_a"].append(row_header)
+        section["canary_supply_a"].append(values[f"vddl_canary{tag}"] + canary_header)
+        section["canary_bitlines_a"].append(values[f"bitlines_k{tag}"])
+        section["canary_header_a"].append(canary_header)
+    section["flat_cell_a"] = (values["flat_cell"] + values["bitlines_fcell"]) / COLUMNS
+    section["flat_canary_a"] = (values["flat_canary"] + values["bitlines_fcanary"]) / COLUMNS
+    return section
+
+
+def leakage_parameters(environment, gmin, folder):
+    """Runs the leakage blocks at one gmin; returns the leakage section."""
+    deck, devices = block_deck(environment, gmin)
+    ngspice.run(deck.text("blocks"), "blocks", folder)
+    values = operating_point(Path(folder) / "blocks", deck.names)
+    checked(values, deck.cells)
+    return block_leakage(values, devices)
+
+
+# Transistor run of the whole array
+
+def array_deck(environment, code, gmin):
+    """The 16 rows and the canary row dormant at a code, on shared bitlines precharged to VDDH."""
+    drawn = macro.drawn_row(environment.netlist)
+    devices = {"row": macro.row_headers(environment.netlist),
+               "canary": macro.row_headers(environment.netlist, "canary_row")}
+    level = model.code_vddl(code, environment.vref)
+    deck = Deck(f"whole array dormant at code {code}", environment, gmin)
+    deck.add("Rdeselect vddh dec_b 10k", "Rprecharge 0 pre_b 10k", "Rcal 0 cal 10k", "Rwla vddh wla 100k")
+    generator(deck, "", code, environment.vref)
+    deck.save("vddl", "v(vddl)")
+    deck.add("Vvddl vddl vddl_array 0")
+    deck.save("from_vddl", "i(vvddl)")
+    precharged(deck, "")
+    for row in range(ROWS):
+        deck.add(f"Xrow{row} dec_b {bitlines('')} wla vddh vddl_array 0 sram_row")
+        headers(deck, f"xrow{row}", devices["row"])
+        cell_nodes(deck, f"xrow{row}", drawn, checkerboard(row), level)
+    deck.add(f"Xcanary dec_b cal {bitlines('')} wla vddh vddl_array 0 canary_row")
+    headers(deck, "xcanary", devices["canary"])
+    cell_nodes(deck, "xcanary", False, ONES, level, canary=True)
+    return deck, devices
+
+
+def array_leakage(values, devices):
+    """What the array and headers draw, counted as the leakage bench counts it, in amperes."""
+    header = sum(header_current(values, f"xrow{row}", devices["row"]) for row in range(ROWS))
+    header += header_current(values, "xcanary", devices["canary"])
+    from_vddl = values["from_vddl"]
+    return {"vddl": values["vddl"], "header": header, "bitlines": values["bitlines"], "from_vddl": from_vddl,
+            "total": header + values["bitlines"] + max(from_vddl, 0.0)}
+
+
+def array_run(environment, code, gmin, folder):
+    deck, devices = array_deck(environment, code, gmin)
+    ngspice.run(deck.text("array"), "array", folder)
+    values = operating_point(Path(folder) / "array", deck.names)
+    checked(values, deck.cells)
+    return array_leakage(values, devices)
+
+
+# Butterflies of the hold model
+
+def butterfly_deck(environment, halves, codes, title):
+    """Open-loop halves swept at each code, with the kit's mismatch on."""
+    vdd = environment.vdd
+    lines = [f"{title}\n", environment.includes(),
+             "* The bench runs no mismatch sample, so its butterflies turn the kit's\n"
+             "* mismatch on themselves, drawn from the run's fixed seed.\n",
+             ".param MC_MM_SWITCH=1\n",
+             f".option klu gmin={BUTTERFLY_GMIN:g} abstol={BUTTERFLY_GMIN:g}\n",
+             f"Vvddh vddh 0 {vdd}\n",
+             f"Vvref vref_source 0 {environment.vref:g}\nRvref vref_source vref 1k\n"]
+
+    lines.append("\n* code bits through 1 kOhm\n")
+    for bit in range(4):
+        lines.append(f"Vcode{bit} code{bit}_source 0 0\nRcode{bit} code{bit}_source code{bit} 1k\n")
+    lines.append("Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen\n")
+
+    lines.append("\n* halves with a common swept input, bitlines precharged, canary aid on\n")
+    lines.append("Vx x_source 0 0\nRx x_source x 1k\n")
+    outputs = []
+    for name, cell in halves:
+        aid = " vddh" if cell.startswith("canary") else ""
+        lines.append(f"X{name} x {name} vddh 0 vddl vddl 0{aid} {cell}\n")
+        outputs.append(f"v({name})")
+    lines.append(f".save v(vddl) {' '.join(outputs)}\n")
+
+    lines.append(".control\n")
+    for code in codes:
+        for bit in range(4):
+            lines.append(f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0.0}\n")
+        lines.append(f"dc vx -0.1 {hold_bench.sweep_end(code, environment.vref):.2f} 0.02\n")
+        lines.append(f"wrdata sweep_{code} v(vddl) {' '.join(outputs)}\n")
+        lines.append("destroy all\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+def halves():
+    cells = [(f"a{i}", "half_cell") for i in range(CELLS)] + [(f"b{i}", "half_cell") for i in range(CELLS)]
+    return cells + hold_bench.canary_halves()
+
+
+def spread(levels, margins):
+    """Mean and sigma of margins[cell][point] at each VDDL level; every cell must hold."""
+    margins = np.asarray(margins, dtype=float)
+    if margins.ndim != 2 or margins.shape[0] < 2 or margins.shape[1] != len(levels):
+        raise ValueError("margins need two cells or more at every level")
+    if np.any(margins <= 0):
+        cell, point = np.argwhere(margins <= 0)[0]
+        raise ValueError(f"cell {cell} holds no margin at {1000 * levels[point]:.1f} mV, "
+                         "so a straight line through the butterfly codes would not describe it")
+    return {"vddl_v": [float(level) for level in levels],
+            "mean_v": [float(value) for value in margins.mean(axis=0)],
+            "sigma_v": [float(value) for value in margins.std(axis=0, ddof=1)],
+            "samples": int(margins.shape[0])}
+
+
+def cell_spread(folder, codes):
+    names = [name for name, _ in halves()]
+    levels, tables = hold_post.sweeps(folder, codes, names)
+    margins = [[hold_margin(table["time"], table[f"a{i}"], table[f"b{i}"]) for table in tables]
+               for i in range(CELLS)]
+    return spread(levels, margins)
+
+
+def canary_spread(folder, codes):
+    """A canary's margin is the lobe in which it holds the one that it loses first."""
+    names = [name for name, _ in halves()]
+    levels, tables = hold_post.sweeps(folder, codes, names)
+    margins = [[lobes(table["time"], table[f"ka{i}"], table[f"kb{i}"])[0] for table in tables]
+               for i in range(hold_post.CANARIES)]
+    return spread(levels, margins)
+
+
+def hold_parameters(environment, folder):
+    """Runs the butterflies; returns the hold section."""
+    codes = sorted(set(CELL_CODES) | set(CANARY_CODES))
+    ngspice.run(butterfly_deck(environment, halves(), codes, "model block run, mismatched cells and canaries"),
+                "butterflies", folder)
+    return {"cells": cell_spread(folder, CELL_CODES), "canaries": canary_spread(folder, CANARY_CODES)}
+
+
+def parameters(environment, gmin, leakage_part, hold_part):
+    if environment.temp is None:
+        raise ngspice.SimulationError("SIGNOFF_TEMP is not set, so the block runs' temperature is unknown")
+    return {"format": model.FORMAT, "corner": environment.corner, "temp": environment.temp,
+            "vdd": environment.vdd, "vref": environment.vref, "gmin": gmin,
+            "leakage": leakage_part, "hold": hold_part}
