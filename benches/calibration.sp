@@ -241,7 +241,9 @@ Xgenerator vref code0 code1 code2 code3 vddl vddh vss vddl_gen
 
 * While calibrating, the canary's aid carries about a nanoampere a cell near its limit, so
 * gmin and abstol sit 1000 times below that. Going lower slows every time point.
-.option klu gmin=1e-14 abstol=1e-13
+* Bypass left the lock, the lock cycles and the flip code unchanged at ff and fs, where the
+* canary flips, and saves a sixth of the run.
+.option klu gmin=1e-14 abstol=1e-13 bypass=1
 .save v(vddl) v(dout0) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_locked) v(m_error) v(m_flip) v(m_flip3) v(m_flip2) v(m_flip1) v(m_flip0) v(m_code3) v(m_code2) v(m_code1) v(m_code0) v(clk) v(cen) v(en) v(cal)
 .tran 10n $STOP 0 500n
 

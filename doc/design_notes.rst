@@ -470,8 +470,17 @@ CI over its budget (open)
    code's VDDL (7.5 to 3.8 CPU minutes at tt for three runs, figures
    unchanged); leakage on one even, one odd and the canary row (from over 20
    minutes to 1.6); calibration ending four cycles after the lock. function
-   and calibration alone take 244 minutes, and no further lever has been
-   tried.
+   and calibration alone take 244 minutes. Two more levers were then
+   measured on the calibration deck. Bypass left the lock, the lock cycles
+   and the flip code unchanged at ff (code 7, 135 cycles) and fs (code 10,
+   102 cycles) and took the runs to 13.6 and 12.2 CPU minutes with three
+   other simulations beside them (``signoff sim signoff/sram.toml calibration
+   --corner ff`` and ``fs``), so it is used. Holding the clock of every input
+   register but CEN's (a trial of gating them in idle cycles) cut the time
+   points of the first 12 us by only 6%, because most points follow the
+   clock edges' breakpoints whatever moves after them, so it was not taken
+   further. Gear integration added 39% more time points and a reltol of
+   3e-3 would loosen a figure that must be settled, so neither is used.
 
 Memory of the macro decks
    The read_access deck holds 3.0 GB, and function about as much. In the run
