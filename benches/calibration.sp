@@ -265,5 +265,6 @@ let t_from = t_end - 2u
 meas tran vddl_locked avg v(vddl) from=$&t_from to=$&t_end
 print lock_cycles locked cal_error locked_code flip_code vddl_locked t_end
 wrdata access v(clk) v(cen) v(en) v(cal)
+wrdata search v(vddl) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_code3) v(m_code2) v(m_code1) v(m_code0) v(m_locked)
 .endc
 .end

@@ -6,10 +6,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hagstone import canary, macro, ngspice, pattern  # noqa: E402
-from hagstone.measure import worst  # noqa: E402
+from hagstone.measure import average, worst  # noqa: E402
 
 IDLE = 2
 SETTLED_RELTOL = 1e-4
+
+# Standby window, before the first clock edge with CEN high
+STANDBY_FROM = 150e-9
+STANDBY_TO = macro.START - 10e-9
 
 # The pattern's last four accesses, repeated at the tight tolerance. The
 # all-ones and all-zeros words kick the dormant rows hardest.
@@ -49,7 +53,8 @@ def run(environment, code, accesses, name, **options):
     tail = macro.wordline_lead(table, macro.rise_time(len(cycles) - len(SETTLED_ACCESSES)) - 10e-9)
     excursion = macro.excursion(table, "xcanary", start, stop)
     deviation = macro.vddl_deviation(table, start, start, stop)
-    return bits, first, leads, tail, excursion, deviation
+    standby = average(table["time"], -(table["idd"] + table["iref"]), STANDBY_FROM, STANDBY_TO)
+    return bits, first, leads, tail, excursion, deviation, standby
 
 
 def main():
@@ -58,9 +63,9 @@ def main():
     code = found["locked_code"]
 
     accesses = pattern.accesses()
-    bits, first, leads, tail, excursion, (reference, mean, peak) = run(
+    bits, first, leads, tail, excursion, (reference, mean, peak), _ = run(
         environment, code, accesses, "pattern", bypass=True)
-    settled_bits, settled_first, settled_leads, _, settled_excursion, _ = run(
+    settled_bits, settled_first, settled_leads, _, settled_excursion, _, standby = run(
         environment, code, SETTLED_ACCESSES, "settled", reltol=SETTLED_RELTOL)
 
     row, lead = worst(leads, "max")
@@ -95,6 +100,7 @@ def main():
     print(f"vddl_idle_v = {reference:.4f}")
     print(f"vddl_deviation_mean_mv = {mean * 1e3:.3f}")
     print(f"vddl_deviation_peak_mv = {peak * 1e3:.3f}")
+    print(f"standby_ua = {standby * 1e6:.3f}")
 
 
 if __name__ == "__main__":

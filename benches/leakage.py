@@ -112,7 +112,8 @@ def dormant_deck(environment, code, gmin):
     for bit in range(4):
         rail = "vddh" if (code >> bit) & 1 else "0"
         text.append(f"Rcode{bit} {rail} code{bit} 10k\n")
-    text.append("Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen\n")
+    text.append("Vgenerator vddh vddh_generator 0\n")
+    text.append("Xgenerator vref code0 code1 code2 code3 vddl vddh_generator 0 vddl_gen\n")
     text.append("Rdeselect vddh dec_b 10k\nRprecharge 0 pre_b 10k\nRwla vddh wla 100k\n")
     for g in ("even", "odd"):
         text.append(f"\n* {g} row\n")
@@ -124,7 +125,8 @@ def dormant_deck(environment, code, gmin):
     text.append(supplies("canary", True))
     drawn = macro.drawn_row(environment.netlist)
     text.append(initial(calibration.code_volts(code), drawn))
-    text.append(ending(current_vectors(True, headers(environment.netlist)) + ["v(vddl)"], drawn, "dormant"))
+    generator = ["v(vddl)", "i(vgenerator)", "i(vvref)"]
+    text.append(ending(current_vectors(True, headers(environment.netlist)) + generator, drawn, "dormant"))
     return "".join(text)
 
 
@@ -179,7 +181,8 @@ def cut(environment, code, gmin, folder):
     ngspice.run(dormant_deck(environment, code, gmin), "dormant", folder)
     ngspice.run(flat_deck(environment, gmin), "flat", folder)
     devices = headers(environment.netlist)
-    dormant = checked(folder, "dormant", current_names(True, devices) + ["vddl_volts"])
+    dormant = checked(folder, "dormant", current_names(True, devices)
+                      + ["vddl_volts", "generator_vddh", "generator_vref"])
     flat = checked(folder, "flat", current_names(False, devices))
 
     # An off header passes its channel current and its junction currents
@@ -194,7 +197,9 @@ def cut(environment, code, gmin, folder):
     from_vddl = array_total(dormant, "vddl")
     drawn = header + array_total(dormant, "bitlines") + max(from_vddl, 0.0)
     reference = array_total(flat, "array") + array_total(flat, "bitlines")
-    figures = {"header": header, "periphery": periphery, "from_vddl": from_vddl,
+    # The generator draws from VDDH into its OTA and bias, and from VREF into its string
+    generator = settled(dormant, "generator_vddh") - settled(dormant, "generator_vref")
+    figures = {"generator": generator, "header": header, "periphery": periphery, "from_vddl": from_vddl,
                "bitlines": array_total(dormant, "bitlines"), "drawn": drawn, "reference": reference}
     return 100.0 * (1.0 - drawn / reference), figures
 
@@ -213,6 +218,7 @@ def main():
     print(f"bitlines_dormant_na = {currents['bitlines'] * 1e9:.4f}")
     print(f"rows_from_vddl_na = {currents['from_vddl'] * 1e9:.4f}")
     print(f"row_periphery_na = {currents['periphery'] * 1e9:.4f}")
+    print(f"generator_ua = {currents['generator'] * 1e6:.4f}")
     print(f"cut_pct = {figure:.3f}")
     print(f"cut_pct_gmin10 = {check:.3f}")
     if abs(check - figure) > AGREEMENT * abs(figure):

@@ -149,6 +149,7 @@ foreach code 15 0
   alterparam code = $code
   reset
   run
+  wrdata edges_$code v(vddh) v(xrow.wl) v(xrow.vcell) v(xcanary.wl) v(xcanary.vcell)
   let supply = mean(v(vddh))
   let release_level = 0.05 * supply
   let open = 20e-9
