@@ -40,6 +40,11 @@ test:
 function:
 	signoff sim signoff/sram.toml function --corner $(CORNER)
 
+# The controller through the kit's OpenROAD flow, in build/controller_flow
+.PHONY: controller_flow
+controller_flow:
+	$(PYTHON) flow/controller_flow.py
+
 # Six runs at a time, since a whole-macro deck holds about 3 GB
 signoff:
 	status=0; \

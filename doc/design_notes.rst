@@ -925,3 +925,89 @@ Long drops on the cell nodes
    the front circuit, 6 um below the ground rail, and q and qb carried 6.8
    and 8.3 fF. Tracks now start next to the rails and are packed per block,
    which gives 4.9 and 4.6 fF.
+
+Controller flow
+---------------
+
+cal_ctrl goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform sky130hd) by ``flow/controller_flow.py``, which is the command of the
+bench controller_flow and of ``make controller_flow``. It runs the stages
+synth, floorplan, place, cts and route on one core with ``flow/config.mk``
+and ``flow/cal_ctrl.sdc``, and then times the routed database at each corner
+in its own OpenROAD session (``flow/slack.tcl``), with parasitics extracted
+by OpenRCX from the kit's calibre rules. The flow repairs both corners
+together, with a hold margin of 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Extraction
+   * - slow
+     - ss_100C_1v60
+     - max
+   * - fast
+     - ff_n40C_1v95
+     - min
+
+The SDC holds the 1 MHz clock on clk, a 5% derate early and late on cells
+and nets, and the same budget on every other port, found by all_inputs and
+all_outputs so that a new port is constrained without an edit. The inputs
+are driven by an inv_2 and the outputs carry 20 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Max delay
+     - Min delay
+     - Reason
+   * - inputs (dout, rst_n)
+     - 10 ns
+     - 0 ns
+     - dout is valid 6 ns after the edge at most, and rst_n leaves a
+       synchroniser on clk
+   * - outputs
+     - 10 ns
+     - 0 ns
+     - the macro's input registers take them at the next edge
+
+Recovery and removal are timed, so the release of rst_n is checked at both
+corners. ``signoff sim signoff/sram.toml controller_flow`` gave the figures
+below on the routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - setup slack
+     - 985.48 ns
+     - 988.48 ns
+   * - hold slack
+     - 0.566 ns
+     - 0.106 ns
+   * - recovery slack
+     - 988.43 ns
+     - 989.37 ns
+   * - removal slack
+     - 0.515 ns
+     - 0.159 ns
+
+Detailed routing left no violation and no antenna violation. The routed block
+holds 1,415 um2 of cells in a 62.5 um square. The flow's finish stage (metal
+fill, final report and GDS) is not run, and neither is its ``make lvs``,
+which fails as installed. The routed controller has no DRC or LVS run of
+its own. The whole bench took 138 CPU seconds (124 s user and 14 s system
+under ``/usr/bin/time``) while other simulations ran on the machine, and
+routing took 72 s of it.
+
+Routing over the CPU budget
+   The first run took 151 CPU seconds, 91 of them in routing. Global routing
+   and detailed routing each searched the pins' access points, 30 to 47 s
+   apiece, with the spread following the load of the machine. Detailed
+   routing now reuses the access points of global routing
+   (``-no_pin_access`` in DETAILED_ROUTE_ARGS), and routing still converges
+   to no violation.
