@@ -6,7 +6,7 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT ?= klayout
 
-.PHONY: all netlists rtl layout picture build test function signoff check crossings vref clean
+.PHONY: all netlists rtl layout picture plots build test function signoff check crossings vref clean
 
 all: build
 
@@ -31,6 +31,11 @@ picture: doc/sram_row.png
 
 doc/sram_row.png: build/gds/sram_row.gds doc/draw_layout.py
 	$(KLAYOUT) -zz -r doc/draw_layout.py -rd gds=build/gds/sram_row.gds -rd png=$@
+
+# Datasheet plots from the waveforms of a sign-off run, or of signoff sim runs
+# given as PLOTS="--calibration build/signoff/sram.sim.calibration/spec ..."
+plots:
+	$(PYTHON) doc/plots.py $(PLOTS)
 
 build: netlists rtl layout
 

@@ -1,35 +1,19 @@
 hagstone-sram datasheet
 =======================
 
-hagstone-sram is a 16-word by 16-bit SRAM macro on SKY130 with a row-by-row
-cell supply. Each row's cells sit in their own n-well strip on the row's cell
-supply VCELL. A dormant row holds its data at VDDL, between 0.30 and 0.70 V,
-and only the row being accessed is raised to VDDH. VDDL comes from an on-macro
-generator whose 4-bit code is found at start-up by a controller that watches a
-canary row.
+hagstone-sram is a 16-word by 16-bit 6T SRAM hard macro on SKY130 for the
+sample buffer of an always-on health monitor. Each row has its own cell supply
+(VCELL) in its own n-well strip. A dormant row holds its data at VDDL, between
+0.30 and 0.70 V, and only the row being accessed is raised to VDDH. VDDL comes
+from an on-macro generator whose 4-bit code is found at start-up by a small
+controller (rtl/cal_ctrl.sv) that watches a canary row. At fast, 1.98 V and
+70 C the dormant array and its headers draw 79% less than the same array with
+every row at VDDH.
 
-Operation
----------
-
-A rising edge of CLK registers the inputs and opens the access window, which
-lasts while CLK is high. The decoder pulls the selected row's DEC_B low. The
-row's front circuit first opens its VDDL switch and then turns on its header,
-so VDDH and VDDL are never joined. VCELL rises along the row. The back circuit
-at the far end watches VCELL and, once it is within about a PMOS threshold of
-VDDH, drives the feedback line VWF after two slow inverters. Only then does the
-front circuit drive the wordline, from the row's own VCELL. The far end of the
-wordline pulls the shared wordline-arrived line low, and the control block fires
-the sense amplifiers a fixed delay later.
-
-When CLK falls the window closes and the wordline is pulled low. Once the far
-end of the wordline is low the back circuit raises VSVF, and the front circuit
-turns the header off and then closes the VDDL switch, so VCELL falls back to
-VDDL. The bitlines are precharged again once every wordline is off at its far
-end.
-
-The VCELL detector's pull-up is a PMOS from VDDH gated by far-end VCELL, and its
-pull-down is enabled by a select wire from the front circuit. A dormant row
-therefore draws no current in it, and the trip point is the same at every code.
+The macro is delivered as SPICE netlists (cells/), the drawn row as a Magic
+script (layout/sram_row.tcl) and the controller as synthesisable
+SystemVerilog. The controller sits outside the macro, in the chip's always-on
+logic.
 
 Ports
 -----
@@ -48,23 +32,19 @@ Ports
      - ground
    * - VREF
      - input
-     - 1.2 V, about 2 uA into the DAC string
+     - 1.2 V reference, about 2 uA into the DAC string and the OTA bias
    * - CLK
      - input
      - rising edge starts an access, 10 MHz in use and 1 MHz while calibrating
    * - CEN
      - input
-     - low enables an access
+     - low enables an access, high keeps every row dormant
    * - WE
      - input
      - high writes DIN, low reads
    * - CANARY
      - input
      - selects the canary row in place of A
-   * - CAL
-     - input
-     - high from reset until the controller locks, enables the canary's aid
-       while the canary row is not selected
    * - A[3:0]
      - input
      - row address
@@ -76,7 +56,156 @@ Ports
      - read data, held until the next read, 15 fF load
    * - CODE[3:0]
      - input
-     - VDDL code from the controller, 0.30 V at code 0 to 0.70 V at code 15
+     - VDDL code, 0.30 V at code 0 to 0.70 V at code 15 in steps of 26.7 mV
+   * - CAL
+     - input
+     - high from reset until the controller locks, enables the canary's aid
+       while the canary row is dormant
+
+The controller's ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 1 MHz clock, the same clock as the macro's CLK during calibration
+   * - rst_n
+     - input
+     - asynchronous reset, active low, released synchronously to clk
+   * - code[3:0]
+     - output
+     - to CODE
+   * - cen, we, canary, a[3:0], din[15:0]
+     - output
+     - to the macro's request inputs
+   * - dout[15:0]
+     - input
+     - from DOUT
+   * - cal
+     - output
+     - to CAL
+   * - locked
+     - output
+     - high once the code is locked; the chip then moves CLK to its system
+       clock
+   * - cal_error
+     - output
+     - high when the canary already fails at code 15 or 14
+
+Timing
+------
+
+Every input is registered at the rising edge of CLK, and an access lasts while
+CLK is high. The benches change the inputs 50 ns before the rising edge, and
+the figures below hold for that setup time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Conditions
+   * - CLK frequency in use
+     - 10 MHz
+     - 50% duty cycle
+   * - Read access, CLK to the last DOUT bit at half swing
+     - 5.90 ns at most
+     - ss, 1.62 V, 0 C, codes 0 and 15
+   * - DOUT hold
+     - until the next read
+     -
+   * - CLK during calibration
+     - 1 MHz
+     -
+   * - Calibration, reset to lock
+     - 190 cycles at most
+     - every corner
+
+Operation
+---------
+
+Access
+   A rising edge of CLK with CEN low registers the address, WE and DIN and
+   opens the access window. The decoder pulls the selected row's DEC_B low.
+   On a read the row's cells discharge one bitline of each pair, and the
+   StrongARM sense amplifiers fire a fixed delay after the far end of the
+   wordline has arrived. DOUT is driven from an output latch and held until
+   the next read. On a write the write drivers pull one bitline of each pair
+   to VSS for the whole window. When CLK falls the window closes, and the
+   bitlines are precharged to VDDH once every wordline is off at its far end.
+
+Row supply sequence
+   The selected row's front circuit first opens its VDDL switch and then
+   turns on its pfet_01v8_hvt header, so VDDH and VDDL are never joined.
+   VCELL rises along the row. The back circuit at the far end watches VCELL,
+   and once it is close to VDDH it raises the feedback line VWF. Only then
+   does the front circuit drive the wordline, from the row's own VCELL, so the
+   wordline never leads the cell supply at either end. On deselect the
+   wordline falls first. When its far end is low the back circuit raises
+   VSVF, and the front circuit turns the header off and then closes the VDDL
+   switch, so VCELL falls back to VDDL and returns its charge there.
+
+   .. image:: row_edges.png
+
+   The far-end wordline and VCELL of the drawn row, extracted, at tt and
+   codes 15 and 0 (``row_edges``, from ``signoff sim signoff/sram.toml
+   row_edges --corner tt``). On either edge the wordline is never more than
+   16 mV above VCELL at the far end.
+
+Calibration
+   After reset the controller holds the code at 15 for 12 cycles while the
+   generator settles, writes the canary row with ones and steps the code
+   down. At each code it waits 8 cycles and reads the canary row. The first
+   read with a zero locks the code two steps higher. A failure at code 14 or
+   15 locks at 15 and raises cal_error, and a search in which no read fails
+   locks at code 0. CAL stays high until the lock, which switches on the
+   canary's aid, low-threshold copies of the cell's own devices that make a
+   canary past its limit flip within the wait. A full search takes 190 cycles
+   of the 1 MHz clock.
+
+   .. image:: calibration_search.png
+
+   A search at ff on transistors with the controller RTL in d_cosim
+   (``calibration``, from ``signoff sim signoff/sram.toml calibration
+   --corner ff``). The canary's first cell flips at code 5 and the code is
+   locked at 7.
+
+Standby current
+---------------
+
+With CEN high and the clock stopped the macro draws its generator's bias, the
+leakage of its periphery and the dormant array's leakage. The generator's
+bias is the largest part at every corner, and the array itself is the
+smallest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, at ff, 1.98 V, 70 C, code 7
+     - Current
+   * - VDDL generator (string, OTA and bias, from VDDH and VREF)
+     - 18.5 uA
+   * - front and back circuits of the 17 rows
+     - 3.47 uA
+   * - array and headers, dormant rows at VDDL
+     - 0.111 uA
+   * - array and headers, every row at VDDH (reference)
+     - 0.533 uA
+   * - leakage cut of the array and headers
+     - 79.2%
+
+These come from ``signoff sim signoff/sram.toml leakage --corner ff``, on the
+extracted row. The whole macro's standby current, generator included, is
+given for every corner in the results table.
+
+Results
+-------
+
+STANDBY_AND_RESULTS
 
 Blocks
 ------
@@ -92,8 +221,10 @@ Blocks
      - pull-up pfet 0.42/0.15, pull-down nfet 0.64/0.3, access nfet 0.42/0.5
    * - canary cell
      - cells/canary_cell.spice
-     - low-threshold pull-up on q, long qb pull-down, and a leaker of two long
-       pfets from BLB into qb gated by VCELL, off while VCELL is at VDDH
+     - two pfet_01v8_hvt pull-ups on the node that holds the one, two stacked
+       bitcell pull-downs on the node that holds the zero, and an aid of
+       low-threshold devices on each node, switched in by CAL while the row
+       is dormant
    * - row front
      - cells/row_front.spice
      - pfet_01v8_hvt header 14 um, nfet_01v8_lvt VDDL switch 2 um,
@@ -119,19 +250,12 @@ Blocks
 
 The rows, the decoder and the top level are written by tools/make_netlists.py.
 
-Calibration
------------
+Layout
+------
 
-The controller (rtl/cal_ctrl.sv) holds the macro idle at code 15 for 12 cycles,
-writes the canary row with ones and steps the code down. At each code it waits
-8 cycles and reads the canary row. The first read with a zero locks the code
-two steps higher. A failure at code 14 or 15 locks at 15 with cal_error, and a
-search with no failure locks at code 0. The whole sequence takes 190 cycles of
-the 1 MHz clock.
+Only the row (16 bitcells with its front and back circuits) is drawn, 152.5
+by 17.6 um, in Magic by layout/sram_row.tcl. Its cells share one n-well strip
+tied to the row's VCELL, and the front and back circuits sit in wells at
+VDDH. The extracted row is simulated in every macro bench.
 
-Figures
--------
-
-The results table in the README names each figure and the run that made it.
-The macro benches run the drawn row extracted from its layout, and every
-other block from its schematic.
+.. image:: sram_row.png
