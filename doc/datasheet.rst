@@ -163,9 +163,11 @@ Calibration
    read with a zero locks the code two steps higher. A failure at code 14 or
    15 locks at 15 and raises cal_error, and a search in which no read fails
    locks at code 0. CAL stays high until the lock, which switches on the
-   canary's aid, low-threshold copies of the cell's own devices that make a
-   canary past its limit flip within the wait. A full search takes 190 cycles
-   of the 1 MHz clock.
+   canary's aid, low-threshold copies of the cell's own devices that speed
+   up the flip of a canary past its limit. At ff and fs the canary flips
+   within the wait. At ss, tt and sf it does not, so the search runs to code
+   0, where every cell still holds with margin. A full search takes 190
+   cycles of the 1 MHz clock.
 
    .. image:: calibration_search.png
 
