@@ -12,7 +12,7 @@ module cal_bench_top (
     logic clk, rst_n;
     logic [15:0] dout;
     logic [3:0] code, a;
-    logic cen, we, canary, locked, cal_error;
+    logic cen, we, canary, locked, cal_error, cal;
     logic [15:0] din;
 
     assign {clk, rst_n, dout} = inputs;
@@ -28,7 +28,8 @@ module cal_bench_top (
         .din(din),
         .dout(dout),
         .locked(locked),
-        .cal_error(cal_error)
+        .cal_error(cal_error),
+        .cal(cal)
     );
 
     // first failing code, seen from the macro side
@@ -51,10 +52,6 @@ module cal_bench_top (
             end
         end
     end
-
-    // CAL is held high from reset until the lock
-    logic cal;
-    assign cal = !locked;
 
     assign requests = {code, cen, we, canary, a, din};
     assign status = {cal, locked, cal_error, flip_seen, flip_code};

@@ -5,7 +5,8 @@
 // canary row is written with all ones. The code is stepped down from 15, and at each code the
 // controller waits, reads the canary row and compares. The first read with a zero bit locks the
 // code two codes higher (at 15 with cal_error when there is no room), and a search in which no
-// read fails locks at code 0.
+// read fails locks at code 0. CAL, which enables the canary's calibration-only aid, is high from
+// reset until the lock.
 module cal_ctrl #(
     parameter int SETTLE_CYCLES = 12,
     parameter int WAIT_CYCLES = 8
@@ -20,7 +21,8 @@ module cal_ctrl #(
     output logic [15:0] din,
     input  logic [15:0] dout,
     output logic        locked,
-    output logic        cal_error
+    output logic        cal_error,
+    output logic        cal
 );
 
     // Every output is registered on the rising edge of clk, and the macro samples it at the
@@ -37,6 +39,12 @@ module cal_ctrl #(
         COMPARE,
         DONE
     } state_t;
+
+    // A count below one would wrap to the counter's top value and stretch the phase to its
+    // whole range, so it is refused.
+    if (SETTLE_CYCLES < 1 || WAIT_CYCLES < 1) begin : parameter_check
+        $error("cal_ctrl: SETTLE_CYCLES and WAIT_CYCLES must be at least 1");
+    end
 
     localparam int COUNT_BITS = $clog2(SETTLE_CYCLES > WAIT_CYCLES ? SETTLE_CYCLES : WAIT_CYCLES) + 1;
 
@@ -91,11 +99,13 @@ module cal_ctrl #(
             code <= 4'd15;
             locked <= 1'b0;
             cal_error <= 1'b0;
+            cal <= 1'b1;
         end else begin
             state <= next_state;
             if (state == COMPARE) begin
                 if (read_failed) begin
                     locked <= 1'b1;
+                    cal <= 1'b0;
                     if (code >= 4'd14) begin
                         code <= 4'd15;
                         cal_error <= 1'b1;
@@ -104,6 +114,7 @@ module cal_ctrl #(
                     end
                 end else if (code == 4'd0) begin
                     locked <= 1'b1;
+                    cal <= 1'b0;
                 end else begin
                     code <= code - 4'd1;
                 end
