@@ -69,3 +69,8 @@ vref: build
 
 clean:
 	rm -rf build tests/cases/*.txt
+
+# Controller RTL in Icarus: self-checking bench and reset test
+.PHONY: controller
+controller:
+	signoff sim signoff/sram.toml controller
