@@ -127,7 +127,41 @@ writes the canary row with ones and steps the code down. At each code it waits
 8 cycles and reads the canary row. The first read with a zero locks the code
 two steps higher. A failure at code 14 or 15 locks at 15 with cal_error, and a
 search with no failure locks at code 0. The whole sequence takes 190 cycles of
-the 1 MHz clock.
+the 1 MHz clock. CAL is a register of the controller, set by reset and cleared
+at the lock, so the canary's aid is off once the macro is in use.
+
+The controller is checked as RTL in Icarus by the ``controller`` bench
+(``make controller``). Around it we put a behavioural macro whose canary reads
+fail from a chosen code down, and whose DOUT is unknown from 1 to 6 ns after
+each read edge and then holds until the next read. Every first-failure code
+and a canary that never fails are run at waits of 1, 8 and 1000 cycles with
+all canary cells weak, and every code again with one weak cell on a different
+bit. A canary that flips only on its second read at or below its limit, and
+reset asserted at five points of a search, are run as well. Each lock is compared
+with a reference search for its code, cal_error and lock cycle, which is 14
+cycles plus 11 for each code read at the default parameters (25 for a failure
+at code 15, 190 with no failure). The reset test releases reset at random
+clock phases in 16 controllers (fixed seed) and counts the output bits seen
+unknown from the first clock edge on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - controller figure
+     - Limit
+     - Result
+   * - failures (failed checks)
+     - 0
+     - 0
+   * - cases (first-failure codes and none)
+     - at least 17
+     - 17
+   * - unknown_outputs
+     - 0
+     - 0
+
+These come from ``signoff sim signoff/sram.toml controller``, which has no
+corner because no process, supply or temperature enters an RTL simulation.
 
 Figures
 -------

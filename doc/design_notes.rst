@@ -925,3 +925,25 @@ Long drops on the cell nodes
    the front circuit, 6 um below the ground rail, and q and qb carried 6.8
    and 8.3 fF. Tracks now start next to the rails and are packed per block,
    which gives 4.9 and 4.6 fF.
+
+Controller
+----------
+
+Icarus system functions on expressions
+   The first controller bench reported 20 first-failure codes covered where
+   only 17 exist, and under the back-off fault it reported unknown outputs in
+   cycles whose outputs printed as known. In small trials Icarus 13 counted 25
+   ones in a 17-bit OR of array elements with ``$countones``, and once a
+   string had been formatted with ``$sformatf`` it judged a concatenation of
+   known signals unknown with ``$isunknown``. Both were right on a plain
+   variable. The bench now gathers the outputs in one vector and tests it
+   with a reduction XOR, and counts the covered codes in a loop.
+
+A fault check reruns every row
+   ``signoff run signoff/sram.toml --only faults`` starts a clean run of every
+   row beside the patched run, with hold_margin among the first, so checking
+   one fault that way costs a whole spec run. The logic fault was checked in a
+   copy of the project whose configuration held only that fault. Its patched
+   run failed controller_failures with 105 failed checks, and the clean run
+   was stopped, since ``signoff sim signoff/sram.toml controller`` meets the
+   row on the unpatched RTL.

@@ -52,7 +52,8 @@ Review of the plan
      - serious
      - A failure at code 14 or 15 locks at 15 and raises ``cal_error``.
      - ``tests/test_calibration.py`` holds the rule for every first-failure
-       code and none. The controller's own Icarus bench is not yet built.
+       code and none, and the ``controller`` bench runs the RTL through each
+       of them against its reference search.
    * - 5
      - At 10 MHz the deselect charge lifts VDDL above its code, and a weak OTA
        lets the steps pile up.
