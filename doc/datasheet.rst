@@ -176,13 +176,57 @@ Calibration
    --corner ff``). The canary's first cell flips at code 5 and the code is
    locked at 7.
 
+Controller verification
+-----------------------
+
+The controller is checked as RTL in Icarus by the ``controller`` bench
+(``make controller``). Around it we put a behavioural macro whose canary reads
+fail from a chosen code down, and whose DOUT is unknown from 1 to 6 ns after
+each read edge and then holds until the next read. Every first-failure code
+and a canary that never fails are run at waits of 1, 8 and 1000 cycles with
+all canary cells weak, and every code again with one weak cell on a different
+bit. A canary that flips only on its second read at or below its limit, and
+reset asserted at five points of a search, are run as well. Each lock is compared
+with a reference search for its code, cal_error and lock cycle, which is 14
+cycles plus 11 for each code read at the default parameters (25 for a failure
+at code 15, 190 with no failure). The reset test releases reset at random
+clock phases in 16 controllers (fixed seed) and counts the output bits seen
+unknown from the first clock edge on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - controller figure
+     - Limit
+     - Result
+   * - failures (failed checks)
+     - 0
+     - 0
+   * - cases (first-failure codes and none)
+     - at least 17
+     - 17
+   * - unknown_outputs
+     - 0
+     - 0
+
+These come from ``signoff sim signoff/sram.toml controller``, which has no
+corner because no process, supply or temperature enters an RTL simulation.
+
+The controller also goes through the kit's stock OpenROAD flow on sky130hd
+with a 1 MHz clock and a 5% derate (``controller_flow``, from ``signoff sim
+signoff/sram.toml controller_flow``). It routes with no violation and no
+antenna violation in a 62.5 um square. The worst slack is 0.515 ns at the slow
+corner (removal of rst_n, ss_100C_1v60) and 0.106 ns at the fast corner (hold,
+ff_n40C_1v95). The routed block has no DRC or LVS run of its own.
+
 Standby current
 ---------------
 
 With CEN high and the clock stopped the macro draws its generator's bias, the
-leakage of its periphery and the dormant array's leakage. The generator's
-bias is the largest part at every corner, and the array itself is the
-smallest.
+leakage of its periphery and the dormant array's leakage. At ff the
+generator's bias is by far the largest part and the array itself the
+smallest, so the leakage cut of the array matters less to the chip than the
+generator's tail current.
 
 .. list-table::
    :header-rows: 1
