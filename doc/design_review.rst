@@ -191,9 +191,12 @@ Review of the first cut
        knife-edge, hold_margin split into a canary deck at every code and a
        cell deck at four codes with each sweep ending just above VDDL, the
        leakage bench on one even, one odd and the canary row with ``.ic`` on
-       q, and the calibration run ending four cycles after the lock.
+       q, and the calibration run ending four cycles after the lock. Bypass
+       was then added to the calibration deck, where it kept the lock at ff
+       and fs.
      - ``.ci/run`` prints its CPU total beside its wall time. Each bench's
-       CPU time at one corner is in the design notes.
+       CPU time at one corner is in the design notes. The total is still
+       above 150 CPU-minutes and stays open in signoff/pending.
    * - 19
      - The wordline lead and other timing figures moved by tens of millivolts
        between reltol 1e-3 and 1e-4.
