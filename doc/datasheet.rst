@@ -215,9 +215,8 @@ corner because no process, supply or temperature enters an RTL simulation.
 The controller also goes through the kit's stock OpenROAD flow on sky130hd
 with a 1 MHz clock and a 5% derate (``controller_flow``, from ``signoff sim
 signoff/sram.toml controller_flow``). It routes with no violation and no
-antenna violation in a 62.5 um square. The worst slack is 0.515 ns at the slow
-corner (removal of rst_n, ss_100C_1v60) and 0.106 ns at the fast corner (hold,
-ff_n40C_1v95). The routed block has no DRC or LVS run of its own.
+antenna violation. The worst slack is 0.498 ns at the slow corner (removal of
+rst_n, ss_100C_1v60) and 0.098 ns at the fast corner (hold, ff_n40C_1v95). The routed block has no DRC or LVS run of its own.
 
 Standby current
 ---------------
