@@ -481,6 +481,11 @@ CI over its budget (open)
    clock edges' breakpoints whatever moves after them, so it was not taken
    further. Gear integration added 39% more time points and a reltol of
    3e-3 would loosen a figure that must be settled, so neither is used.
+   Fewer simulations at once would save little. Four copies of the first
+   0.8 us of the function pattern, run side by side with two other
+   simulations, each took 16% more CPU time than one copy on a quiet
+   machine, so ``-j 4`` in place of ``-j 6`` would save well under a tenth
+   of the total.
 
 Memory of the macro decks
    The read_access deck holds 3.0 GB, and function about as much. In the run
