@@ -63,6 +63,12 @@ are not met are listed in signoff/pending.
 | Locked code, controller and own search agree | | 0 | 0 | 7 | 0 | 10 | extracted row |
 | Supply current at 10 MHz, uA | at most 60 | 54.6 | | | | | extracted row |
 | Generator phase margin, deg | at least 60 | 74.8 | 72.5 | 73.9 | 75.1 | 68.5 | schematic |
+| Macro standby current, CEN high, clock stopped, uA | | 15.8 | 13.1 | 23.6 | 16.8 | 14.6 | extracted row |
+| Controller bench, failed checks | 0 | 0 | | | | | RTL, no corner |
+| Controller bench, first-failure codes covered | at least 17 | 17 | | | | | RTL, no corner |
+| Controller reset test, unknown output bits | 0 | 0 | | | | | RTL, no corner |
+| Controller routing violations | 0 | 0 | | | | | OpenROAD flow |
+| Controller worst slack, slow and fast corner, ns | at least 0 | 0.498, 0.098 | | | | | OpenROAD flow, routed |
 
 The canary's limit at ss is the one locked row that is missed. At ss, tt and
 sf the canary also does not flip within the controller's wait, so the
@@ -90,14 +96,17 @@ simulates its extracted netlist.
 ## Use
 
 signoff, the project's sign-off tool, is needed. Only a run whose last line is
-SIGNOFF PASS is signed off. ngspice, Icarus Verilog, Magic, Netgen, KLayout
-and the SKY130 kit under $PDK_ROOT are needed as well.
+SIGNOFF PASS is signed off. ngspice, Icarus Verilog, Magic, Netgen, KLayout,
+OpenROAD and Yosys, OpenROAD-flow-scripts under $FLOW_HOME and the SKY130 kit
+under $PDK_ROOT are needed as well.
 
 | Command | What it does |
 |---|---|
 | `make function` | the main job: the whole macro writes and reads its pattern at tt |
 | `make test` | the measurement tests |
 | `make check` | builds everything, runs the tests, then `signoff run` on each configuration |
+| `make controller`, `make controller_flow` | the controller's Icarus bench and its OpenROAD flow |
+| `make plots` | the datasheet's plots from the waveforms of a sign-off run |
 | `make crossings`, `make vref` | the runs outside CI at the crossings and at both ends of VREF |
 
 `.ci/run` installs what it uses and calls `make check`.
