@@ -470,8 +470,22 @@ CI over its budget (open)
    code's VDDL (7.5 to 3.8 CPU minutes at tt for three runs, figures
    unchanged); leakage on one even, one odd and the canary row (from over 20
    minutes to 1.6); calibration ending four cycles after the lock. function
-   and calibration alone take 244 minutes, and no further lever has been
-   tried.
+   and calibration alone take 244 minutes. Two more levers were then
+   measured on the calibration deck. Bypass left the lock, the lock cycles
+   and the flip code unchanged at ff (code 7, 135 cycles) and fs (code 10,
+   102 cycles) and took the runs to 13.6 and 12.2 CPU minutes with three
+   other simulations beside them (``signoff sim signoff/sram.toml calibration
+   --corner ff`` and ``fs``), so it is used. Holding the clock of every input
+   register but CEN's (a trial of gating them in idle cycles) cut the time
+   points of the first 12 us by only 6%, because most points follow the
+   clock edges' breakpoints whatever moves after them, so it was not taken
+   further. Gear integration added 39% more time points and a reltol of
+   3e-3 would loosen a figure that must be settled, so neither is used.
+   Fewer simulations at once would save little. Four copies of the first
+   0.8 us of the function pattern, run side by side with two other
+   simulations, each took 16% more CPU time than one copy on a quiet
+   machine, so ``-j 4`` in place of ``-j 6`` would save well under a tenth
+   of the total.
 
 Memory of the macro decks
    The read_access deck holds 3.0 GB, and function about as much. In the run
@@ -925,3 +939,111 @@ Long drops on the cell nodes
    the front circuit, 6 um below the ground rail, and q and qb carried 6.8
    and 8.3 fF. Tracks now start next to the rails and are packed per block,
    which gives 4.9 and 4.6 fF.
+
+Controller flow
+---------------
+
+cal_ctrl goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform sky130hd) by ``flow/controller_flow.py``, which is the command of the
+bench controller_flow and of ``make controller_flow``. It runs the stages
+synth, floorplan, place, cts and route on one core with ``flow/config.mk``
+and ``flow/cal_ctrl.sdc``, and then times the routed database at each corner
+in its own OpenROAD session (``flow/slack.tcl``), with parasitics extracted
+by OpenRCX from the kit's calibre rules. The flow repairs both corners
+together, with a hold margin of 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Extraction
+   * - slow
+     - ss_100C_1v60
+     - max
+   * - fast
+     - ff_n40C_1v95
+     - min
+
+The SDC holds the 1 MHz clock on clk, a 5% derate early and late on cells
+and nets, and the same budget on every other port, found by all_inputs and
+all_outputs so that a new port is constrained without an edit. The inputs
+are driven by an inv_2 and the outputs carry 20 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Max delay
+     - Min delay
+     - Reason
+   * - inputs (dout, rst_n)
+     - 10 ns
+     - 0 ns
+     - dout is valid 6 ns after the edge at most, and rst_n leaves a
+       synchroniser on clk
+   * - outputs
+     - 10 ns
+     - 0 ns
+     - the macro's input registers take them at the next edge
+
+Recovery and removal are timed, so the release of rst_n is checked at both
+corners. ``signoff sim signoff/sram.toml controller_flow`` gave the figures
+below on the routed layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - setup slack
+     - 985.48 ns
+     - 988.48 ns
+   * - hold slack
+     - 0.566 ns
+     - 0.106 ns
+   * - recovery slack
+     - 988.43 ns
+     - 989.37 ns
+   * - removal slack
+     - 0.515 ns
+     - 0.159 ns
+
+Detailed routing left no violation and no antenna violation. The routed block
+holds 1,415 um2 of cells in a 62.5 um square. The flow's finish stage (metal
+fill, final report and GDS) is not run, and neither is its ``make lvs``,
+which fails as installed. The routed controller has no DRC or LVS run of
+its own. The whole bench took 138 CPU seconds (124 s user and 14 s system
+under ``/usr/bin/time``) while other simulations ran on the machine, and
+routing took 72 s of it.
+
+Routing over the CPU budget
+   The first run took 151 CPU seconds, 91 of them in routing. Global routing
+   and detailed routing each searched the pins' access points, 30 to 47 s
+   apiece, with the spread following the load of the machine. Detailed
+   routing now reuses the access points of global routing
+   (``-no_pin_access`` in DETAILED_ROUTE_ARGS), and routing still converges
+   to no violation.
+
+Controller
+----------
+
+Icarus system functions on expressions
+   The first controller bench reported 20 first-failure codes covered where
+   only 17 exist, and under the back-off fault it reported unknown outputs in
+   cycles whose outputs printed as known. In small trials Icarus 13 counted 25
+   ones in a 17-bit OR of array elements with ``$countones``, and once a
+   string had been formatted with ``$sformatf`` it judged a concatenation of
+   known signals unknown with ``$isunknown``. Both were right on a plain
+   variable. The bench now gathers the outputs in one vector and tests it
+   with a reduction XOR, and counts the covered codes in a loop.
+
+A fault check reruns every row
+   ``signoff run signoff/sram.toml --only faults`` starts a clean run of every
+   row beside the patched run, with hold_margin among the first, so checking
+   one fault that way costs a whole spec run. The logic fault was checked in a
+   copy of the project whose configuration held only that fault. Its patched
+   run failed controller_failures with 105 failed checks, and the clean run
+   was stopped, since ``signoff sim signoff/sram.toml controller`` meets the
+   row on the unpatched RTL.
