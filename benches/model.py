@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """model bench: block runs, the model, and one transistor run of the array at the locked VDDL."""
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -18,21 +17,17 @@ import model_blocks as blocks  # noqa: E402
 GMIN = leakage.GMIN
 AGREEMENT = 0.01
 PARAMETERS = "model_parameters.json"
-CHECK_PARAMETERS = "model_parameters_gmin10.json"
 
 # The search and array decks run with VREF at 1.2 V
 ARRAY_VREF = 1.2
 
 
 def block_runs(environment, folder):
-    """Writes the parameter files at gmin and at ten times it, and returns both read back."""
+    """Writes the parameter file and returns it read back."""
     hold = blocks.hold_parameters(environment, folder / "butterflies")
-    read = []
-    for gmin, name, run in ((GMIN, PARAMETERS, "blocks"), (10 * GMIN, CHECK_PARAMETERS, "blocks_gmin10")):
-        section = blocks.leakage_parameters(environment, gmin, folder / run)
-        (folder / name).write_text(json.dumps(blocks.parameters(environment, gmin, section, hold), indent=1) + "\n")
-        read.append(model.load(folder / name))
-    return read
+    section = blocks.leakage_parameters(environment, GMIN, folder / "blocks")
+    (folder / PARAMETERS).write_text(json.dumps(blocks.parameters(environment, GMIN, section, hold), indent=1) + "\n")
+    return model.load(folder / PARAMETERS)
 
 
 def own_figures(parameters):
@@ -60,49 +55,44 @@ def report(figures):
 def main():
     environment = ngspice.Environment()
     folder = environment.folder
-    blocks_only = os.environ.get("SIGNOFF_BLOCKS_ONLY", "0") not in ("0", "0.0", "")
-    if not blocks_only and abs(environment.vref - ARRAY_VREF) > 1e-9:
+    if abs(environment.vref - ARRAY_VREF) > 1e-9:
         raise ngspice.SimulationError(f"the search and array decks hold VREF at {ARRAY_VREF} V, "
                                       f"so the model is compared at that VREF only, not {environment.vref:g} V")
 
     # search first, since a failed one ends the run
-    found = None if blocks_only else canary.search(environment, folder / "search")
+    found = canary.search(environment, folder / "search")
+    parameters = block_runs(environment, folder)
 
-    parameters, check = block_runs(environment, folder)
-    figures = own_figures(parameters)
-    if blocks_only:
-        report(figures)
-        return
-
-    # model at the search's lock, against one transistor run of the array
+    # model at the search's lock, against one transistor run of the whole array,
+    # repeated at ten times gmin to show that the figure has settled
     code = found["locked_code"]
     vddl = model.code_vddl(code, ARRAY_VREF)
     predicted = model.array_leakage(parameters, vddl)
-    repeated = model.array_leakage(check, vddl)
-    ngspice.run(leakage.dormant_deck(environment, code, GMIN), "dormant", folder / "array")
-    measured = leakage.dormant_currents(folder / "array", leakage.headers(environment.netlist))
-    error = 100 * abs(predicted["total"] - measured["drawn"]) / measured["drawn"]
+    measured = blocks.array_run(environment, code, GMIN, folder / "array")
+    repeated = blocks.array_run(environment, code, 10 * GMIN, folder / "array_gmin10")
+    error = 100 * abs(predicted["total"] - measured["total"]) / measured["total"]
 
     report({
         "locked_code": code,
         "flip_code": found["flip_code"],
         "no_flip": found["no_flip"],
         "vddl_locked_mv": 1000 * found["vddl_locked_v"],
-        "array_transistors_na": 1e9 * measured["drawn"],
+        "array_transistors_na": 1e9 * measured["total"],
+        "array_transistors_gmin10_na": 1e9 * repeated["total"],
         "array_model_na": 1e9 * predicted["total"],
         "leak_error_pct": error,
-        "array_model_gmin10_na": 1e9 * repeated["total"],
         "cells_model_na": 1e9 * predicted["cells"],
         "headers_model_na": 1e9 * predicted["headers"],
         "headers_transistors_na": 1e9 * measured["header"],
         "bitlines_model_na": 1e9 * predicted["bitlines"],
+        "bitlines_transistors_na": 1e9 * measured["bitlines"],
         "flat_model_na": 1e9 * predicted["flat"],
         "cut_pct": predicted["cut_pct"],
         "snm_mv": 1000 * model.margin(parameters.cells, vddl, model.CELLS),
-        **figures,
+        **own_figures(parameters),
     })
-    if abs(repeated["total"] - predicted["total"]) > AGREEMENT * predicted["total"]:
-        sys.exit(f"the model's array leakage moves from {1e9 * predicted['total']:.4g} to "
+    if abs(repeated["total"] - measured["total"]) > AGREEMENT * measured["total"]:
+        sys.exit(f"the array's transistor leakage moves from {1e9 * measured['total']:.4g} to "
                  f"{1e9 * repeated['total']:.4g} nA at ten times gmin")
 
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hagstone import macro, model, ngspice  # noqa: E402
 from hagstone.butterfly import hold_margin, lobes  # noqa: E402
 from hagstone.measure import lost_cells  # noqa: E402
-from hagstone.table import TableError  # noqa: E402
+from hagstone.table import read_table  # noqa: E402
 
 import hold_margin as hold_bench  # noqa: E402
 import hold_margin_post as hold_post  # noqa: E402
@@ -18,8 +18,11 @@ import hold_margin_post as hold_post  # noqa: E402
 ROWS = model.ROWS
 COLUMNS = model.COLUMNS
 LEAKAGE_CODES = (0, 5, 10, 15)
-CELL_CODES = (6, 12)
-CANARY_CODES = (12, 15)
+# Ordinary cells hold at every code, so three codes span the range. The
+# canaries are swept at six codes, and their spread is taken from the codes
+# at which all of them hold.
+CELL_CODES = (0, 6, 12)
+CANARY_CODES = (0, 3, 6, 9, 12, 15)
 CELLS = 32
 TERMINALS = ("id", "ibd", "ibs")
 
@@ -27,17 +30,24 @@ TERMINALS = ("id", "ibd", "ibs")
 # a few femtoamperes at 0 C, so their gmin is kept 1000 times below that.
 BUTTERFLY_GMIN = 1e-18
 
-# Inner nodes of a dormant canary cell with its aid off, as shares of VDDL
-CANARY_INNER = {"xleft.source": 0.5, "xleft.between": 0.05, "xright.mid": 0.0,
-                "xright.stack0": 1.0, "xright.stack1": 1.0, "xright.stack2": 1.0}
+# Settling time of the dormant rows: from their .ic, what a dormant row
+# draws decays with a time constant of about 0.3 us at tt code 0, so after
+# 4 us the last quarter's mean is within a few percent of its end. Flat rows
+# at VDDH settle within 10 ns to four digits, so their run is short.
+SETTLE = 4e-6
+FLAT_SETTLE = 100e-9
 
 
 class Deck:
-    """Lines of a deck and the named vectors that its operating point writes."""
+    """Lines of a deck and the named vectors that its settling run writes."""
 
-    def __init__(self, title, environment, gmin):
+    def __init__(self, title, environment, gmin, settle=SETTLE):
+        self.settle = settle
         self.lines = [f"{title}\n", environment.includes(),
-                      f".option klu gmin={gmin:g} abstol={gmin:g}\n",
+                      # With ngspice's 100 Newton iterations the operating point of a
+                      # dormant row at tt code 0 fell to gmin, source and transient
+                      # stepping; with 400 it converges directly.
+                      f".option klu gmin={gmin:g} abstol={gmin:g} itl1=400\n",
                       f"Vvddh vddh 0 {environment.vdd}\n"]
         self.names = []
         self.vectors = []
@@ -50,34 +60,32 @@ class Deck:
         self.names.append(name)
         self.vectors.append(vector)
 
-    def cell(self, label, q, qb, bit):
-        """A stored bit, checked at the operating point."""
+    def cell(self, label, q, qb, bit, level):
+        """A stored bit, held at the start and checked at the end."""
+        self.add(f".ic v({q})={level * bit:.4f} v({qb})={level * (1 - bit):.4f}")
         self.save(f"q_{label}", f"v({q})")
         self.save(f"qb_{label}", f"v({qb})")
         self.cells.append((label, bit))
 
     def text(self, table):
-        # A transient at this abstol spends its steps on nodes that drift by
-        # femtoamperes, so the currents come from an operating point. The
-        # nodesets steer it to the stored data, which is checked afterwards.
-        return "".join(self.lines) + f".control\nop\nwrdata {table} {' '.join(self.vectors)}\n.endc\n.end\n"
+        # An operating point at this gmin fails its Newton iterations, and
+        # the gmin, source and transient stepping that ngspice falls back on
+        # let the cells settle where they will, dormant or flat. So each q
+        # starts from an .ic, as in the leakage bench, and the currents are
+        # read once settled.
+        vectors = " ".join(self.vectors)
+        step = min(100e-9, self.settle / 10)
+        return ("".join(self.lines) + f".save {vectors}\n.tran {step / 5:g} {self.settle:g} 0 {step:g}\n"
+                f".control\nrun\nwrdata {table} {vectors}\n.endc\n.end\n")
 
 
-def operating_point(path, names):
-    """Values of the one line that wrdata writes after an operating point."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no such table")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) != 1 or len(rows[0]) != 2 * len(names):
-        raise TableError(f"{path}: expected one row of {2 * len(names)} fields")
-    try:
-        values = [float(field) for field in rows[0][1::2]]
-    except ValueError as error:
-        raise TableError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(values)):
-        raise TableError(f"{path}: value that is not finite")
-    return dict(zip(names, values))
+def settled(path, names):
+    """Each vector's mean over the last quarter of the run, and its last value."""
+    table = read_table(path, names)
+    time = table["time"]
+    mask = time >= 0.75 * time[-1]
+    return ({name: float(np.mean(table[name][mask])) for name in names},
+            {name: float(table[name][-1]) for name in names})
 
 
 def generator(deck, tag, code, vref):
@@ -99,17 +107,11 @@ def precharged(deck, tag):
     deck.save(f"bitlines{tag}", f"i(vbitlines{tag})")
 
 
-def cell_nodes(deck, row_path, drawn, bits, level, canary=False):
-    """Nodesets of a row holding bits at level, with its q and qb saved."""
+def cell_nodes(deck, row_path, drawn, bits, level):
+    """Cells of a row holding bits at level."""
     for c, bit in enumerate(bits):
-        q = macro.cell_node(row_path, c, "q", drawn)
-        qb = macro.cell_node(row_path, c, "qb", drawn)
-        line = f".nodeset v({q})={level * bit:.4f} v({qb})={level * (1 - bit):.4f}"
-        if canary:
-            line += "".join(f" v({row_path}.xcell{c}.{node})={level * share:.4f}"
-                            for node, share in CANARY_INNER.items())
-        deck.add(line)
-        deck.cell(f"{row_path}_{c}", q, qb, bit)
+        deck.cell(f"{row_path}_{c}", macro.cell_node(row_path, c, "q", drawn),
+                  macro.cell_node(row_path, c, "qb", drawn), bit, level)
 
 
 def headers(deck, row_path, devices):
@@ -124,10 +126,10 @@ def header_current(values, row_path, devices):
                for k in range(len(devices)) for terminal in TERMINALS)
 
 
-def checked(values, cells):
-    """Fails when a cell, given as (label, bit), has lost its data."""
+def checked(final, cells):
+    """Fails when a cell, given as (label, bit), has lost its data by the end of the run."""
     stored = dict(cells)
-    lost = lost_cells(stored, {label: (values[f"q_{label}"], values[f"qb_{label}"]) for label in stored})
+    lost = lost_cells(stored, {label: (final[f"q_{label}"], final[f"qb_{label}"]) for label in stored})
     if lost:
         raise ngspice.SimulationError(f"{len(lost)} cells lost their data at the operating point, first {lost[0]}")
 
@@ -141,38 +143,38 @@ ONES = [1] * COLUMNS
 
 # Block runs of the leakage model
 
-def block_deck(environment, gmin):
-    """At each leakage code, a dormant row and the canary row with their own generator;
-    and a flat row of each kind with its cell supply at VDDH."""
+def block_deck(environment, code, gmin):
+    """A dormant row and the canary row at one code, each on its own bitlines, with their generator."""
     drawn = macro.drawn_row(environment.netlist)
     devices = {"row": macro.row_headers(environment.netlist),
                "canary": macro.row_headers(environment.netlist, "canary_row")}
-    deck = Deck(f"model block run, dormant rows at codes {', '.join(map(str, LEAKAGE_CODES))} and flat rows",
-                environment, gmin)
+    deck = Deck(f"model block run, dormant rows at code {code}, calibration finished", environment, gmin)
     deck.add("Rdeselect vddh dec_b 10k", "Rprecharge 0 pre_b 10k", "Rcal 0 cal 10k")
+    tag = f"_c{code}"
+    level = model.code_vddl(code, environment.vref)
+    generator(deck, tag, code, environment.vref)
+    deck.save(f"vddl{tag}", f"v(vddl{tag})")
+    deck.add(f"Rwla{tag} vddh wla{tag} 100k")
+    deck.add(f"Xrow{tag} dec_b {bitlines('_r' + tag)} wla{tag} vddh vddl_row{tag} 0 sram_row",
+             f"Vvddl_row{tag} vddl{tag} vddl_row{tag} 0")
+    deck.save(f"vddl_row{tag}", f"i(vvddl_row{tag})")
+    precharged(deck, "_r" + tag)
+    headers(deck, f"xrow{tag}", devices["row"])
+    cell_nodes(deck, f"xrow{tag}", drawn, checkerboard(0), level)
+    deck.add(f"Xcanary{tag} dec_b cal {bitlines('_k' + tag)} wla{tag} vddh vddl_canary{tag} 0 canary_row",
+             f"Vvddl_canary{tag} vddl{tag} vddl_canary{tag} 0")
+    deck.save(f"vddl_canary{tag}", f"i(vvddl_canary{tag})")
+    precharged(deck, "_k" + tag)
+    headers(deck, f"xcanary{tag}", devices["canary"])
+    cell_nodes(deck, f"xcanary{tag}", False, ONES, level)
+    return deck, devices
 
-    for code in LEAKAGE_CODES:
-        tag = f"_c{code}"
-        level = model.code_vddl(code, environment.vref)
-        deck.add("", f"* dormant rows at code {code}, calibration finished")
-        generator(deck, tag, code, environment.vref)
-        deck.save(f"vddl{tag}", f"v(vddl{tag})")
-        deck.add(f"Rwla{tag} vddh wla{tag} 100k")
-        deck.add(f"Xrow{tag} dec_b {bitlines('_r' + tag)} wla{tag} vddh vddl_row{tag} 0 sram_row",
-                 f"Vvddl_row{tag} vddl{tag} vddl_row{tag} 0")
-        deck.save(f"vddl_row{tag}", f"i(vvddl_row{tag})")
-        precharged(deck, "_r" + tag)
-        headers(deck, f"xrow{tag}", devices["row"])
-        cell_nodes(deck, f"xrow{tag}", drawn, checkerboard(0), level)
-        deck.add(f"Xcanary{tag} dec_b cal {bitlines('_k' + tag)} wla{tag} vddh vddl_canary{tag} 0 canary_row",
-                 f"Vvddl_canary{tag} vddl{tag} vddl_canary{tag} 0")
-        deck.save(f"vddl_canary{tag}", f"i(vvddl_canary{tag})")
-        precharged(deck, "_k" + tag)
-        headers(deck, f"xcanary{tag}", devices["canary"])
-        cell_nodes(deck, f"xcanary{tag}", False, ONES, level, canary=True)
 
+def flat_deck(environment, gmin):
+    """A flat row of each kind with its cell supply at VDDH."""
+    deck = Deck("model block run, flat rows", environment, gmin, settle=FLAT_SETTLE)
+    deck.add("Rprecharge 0 pre_b 10k")
     # the canary's aid input is held low, as after the lock
-    deck.add("", "* flat rows")
     for kind, cell, aid in (("cell", "bitcell", ""), ("canary", "canary_cell", " 0")):
         deck.add(f"Vflat_{kind} vddh vcell_{kind} 0")
         deck.save(f"flat_{kind}", f"i(vflat_{kind})")
@@ -181,12 +183,11 @@ def block_deck(environment, gmin):
         precharged(deck, f"_f{kind}")
         for c, bit in enumerate(ONES if kind == "canary" else checkerboard(0)):
             node = f"xflat_{kind}_{c}"
-            deck.add(f".nodeset v({node}.q)={environment.vdd * bit:g} v({node}.qb)={environment.vdd * (1 - bit):g}")
-            deck.cell(node, f"{node}.q", f"{node}.qb", bit)
-    return deck, devices
+            deck.cell(node, f"{node}.q", f"{node}.qb", bit, environment.vdd)
+    return deck
 
 
-def block_leakage(values, devices):
+def block_leakage(values, flat, devices):
     """The leakage section of a parameter file from the block run's values."""
     # What a row takes from its VCELL is what comes in through its header
     # and its VDDL switch, so a header that pushes into VDDL leaves the
@@ -204,18 +205,26 @@ def block_leakage(values, devices):
         section["canary_supply_a"].append(values[f"vddl_canary{tag}"] + canary_header)
         section["canary_bitlines_a"].append(values[f"bitlines_k{tag}"])
         section["canary_header_a"].append(canary_header)
-    section["flat_cell_a"] = (values["flat_cell"] + values["bitlines_fcell"]) / COLUMNS
-    section["flat_canary_a"] = (values["flat_canary"] + values["bitlines_fcanary"]) / COLUMNS
+    section["flat_cell_a"] = (flat["flat_cell"] + flat["bitlines_fcell"]) / COLUMNS
+    section["flat_canary_a"] = (flat["flat_canary"] + flat["bitlines_fcanary"]) / COLUMNS
     return section
 
 
 def leakage_parameters(environment, gmin, folder):
-    """Runs the leakage blocks at one gmin; returns the leakage section."""
-    deck, devices = block_deck(environment, gmin)
-    ngspice.run(deck.text("blocks"), "blocks", folder)
-    values = operating_point(Path(folder) / "blocks", deck.names)
-    checked(values, deck.cells)
-    return block_leakage(values, devices)
+    """Runs the leakage blocks at one gmin, one deck a code; returns the leakage section."""
+    values = {}
+    for code in LEAKAGE_CODES:
+        deck, devices = block_deck(environment, code, gmin)
+        name = f"blocks_c{code}"
+        ngspice.run(deck.text(f"{name}.txt"), name, folder)
+        mean, final = settled(Path(folder) / f"{name}.txt", deck.names)
+        checked(final, deck.cells)
+        values.update(mean)
+    flat = flat_deck(environment, gmin)
+    ngspice.run(flat.text("flat.txt"), "flat", folder)
+    levels, final = settled(Path(folder) / "flat.txt", flat.names)
+    checked(final, flat.cells)
+    return block_leakage(values, levels, devices)
 
 
 # Transistor run of the whole array
@@ -239,7 +248,7 @@ def array_deck(environment, code, gmin):
         cell_nodes(deck, f"xrow{row}", drawn, checkerboard(row), level)
     deck.add(f"Xcanary dec_b cal {bitlines('')} wla vddh vddl_array 0 canary_row")
     headers(deck, "xcanary", devices["canary"])
-    cell_nodes(deck, "xcanary", False, ONES, level, canary=True)
+    cell_nodes(deck, "xcanary", False, ONES, level)
     return deck, devices
 
 
@@ -254,9 +263,9 @@ def array_leakage(values, devices):
 
 def array_run(environment, code, gmin, folder):
     deck, devices = array_deck(environment, code, gmin)
-    ngspice.run(deck.text("array"), "array", folder)
-    values = operating_point(Path(folder) / "array", deck.names)
-    checked(values, deck.cells)
+    ngspice.run(deck.text("array.txt"), "array", folder)
+    values, final = settled(Path(folder) / "array.txt", deck.names)
+    checked(final, deck.cells)
     return array_leakage(values, devices)
 
 
@@ -327,12 +336,18 @@ def cell_spread(folder, codes):
 
 
 def canary_spread(folder, codes):
-    """A canary's margin is the lobe in which it holds the one that it loses first."""
+    """A canary's margin is the lobe in which it holds the one that it loses first.
+
+    Only the codes at which every canary holds are kept, two or more.
+    """
     names = [name for name, _ in halves()]
     levels, tables = hold_post.sweeps(folder, codes, names)
-    margins = [[lobes(table["time"], table[f"ka{i}"], table[f"kb{i}"])[0] for table in tables]
-               for i in range(hold_post.CANARIES)]
-    return spread(levels, margins)
+    margins = np.array([[lobes(table["time"], table[f"ka{i}"], table[f"kb{i}"])[0] for table in tables]
+                        for i in range(hold_post.CANARIES)])
+    held = [k for k in range(len(codes)) if np.all(margins[:, k] > 0)]
+    if len(held) < 2:
+        raise ValueError(f"the canaries all hold at {len(held)} of the codes {list(codes)}, not two")
+    return spread(levels[held], margins[:, held])
 
 
 def hold_parameters(environment, folder):

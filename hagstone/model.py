@@ -172,12 +172,7 @@ def load(path):
 
 def exponential(points, currents, vddl):
     """Current at vddl, straight in log(current) between block points and beyond the end ones."""
-    k = 1
-    while k < len(points) - 1 and vddl > points[k]:
-        k += 1
-    low, high = points[k - 1], points[k]
-    slope = (math.log(currents[k]) - math.log(currents[k - 1])) / (high - low)
-    return currents[k - 1] * math.exp(slope * (vddl - low))
+    return math.exp(straight(points, [math.log(current) for current in currents], vddl))
 
 
 def array_leakage(parameters, vddl):
@@ -212,35 +207,51 @@ def worst_quantile(count):
     return -NormalDist().inv_cdf((1.0 - BLOM) / (count + 1.0 - 2.0 * BLOM))
 
 
-def _line(points, values):
-    """Slope and intercept through the first and last points."""
-    slope = (values[-1] - values[0]) / (points[-1] - points[0])
-    return slope, values[0] - slope * points[0]
+def straight(points, values, x):
+    """Value at x, straight between neighbouring points and along the end segments beyond them."""
+    k = 1
+    while k < len(points) - 1 and x > points[k]:
+        k += 1
+    low, high = points[k - 1], points[k]
+    return values[k - 1] + (values[k] - values[k - 1]) * (x - low) / (high - low)
 
 
 def margin(spread, vddl, count):
     """Expected worst hold margin of count cells at vddl, in volts.
 
-    Mean and sigma run straight between the butterfly codes and beyond
-    them. The sigma line is kept at zero or above.
+    Mean and sigma run straight between the butterfly points and along the
+    end segments beyond them; sigma is kept at zero or above.
     """
-    mean_slope, mean_zero = _line(spread.vddl, spread.mean)
-    sigma_slope, sigma_zero = _line(spread.vddl, spread.sigma)
-    sigma = max(sigma_zero + sigma_slope * vddl, 0.0)
-    return mean_zero + mean_slope * vddl - worst_quantile(count) * sigma
+    sigma = max(straight(spread.vddl, spread.sigma, vddl), 0.0)
+    return straight(spread.vddl, spread.mean, vddl) - worst_quantile(count) * sigma
 
 
 def limit(spread, count):
-    """VDDL at which the worst of count cells loses its margin."""
-    quantile = worst_quantile(count)
-    mean_slope, mean_zero = _line(spread.vddl, spread.mean)
-    sigma_slope, sigma_zero = _line(spread.vddl, spread.sigma)
-    rise = mean_slope - quantile * sigma_slope
-    if rise <= 0:
-        raise ParameterError("the worst margin does not rise with VDDL")
-    vddl = (quantile * sigma_zero - mean_zero) / rise
-    if sigma_zero + sigma_slope * vddl < 0:
-        vddl = -mean_zero / mean_slope
+    """Lowest VDDL at which the worst of count cells still holds: where its margin reaches zero.
+
+    The worst margin is straight within each segment, so the crossing is
+    found in the lowest segment where it changes sign, or below the first
+    point along the first segment when every point holds.
+    """
+    points = spread.vddl
+    worst = [margin(spread, v, count) for v in points]
+    if worst[-1] <= 0:
+        raise ParameterError("the worst cell holds at no butterfly point")
+    k = 0
+    while worst[k] <= 0:
+        k += 1
+    if k == 0:
+        if worst[1] <= worst[0]:
+            raise ParameterError("the worst margin does not rise with VDDL below the first point")
+        low, high = 0, 1
+    else:
+        low, high = k - 1, k
+    slope = (worst[high] - worst[low]) / (points[high] - points[low])
+    vddl = points[low] - worst[low] / slope
+    if k == 0 and margin(spread, vddl, count) > 1e-9:
+        # sigma clipped at zero below the first point: the mean alone sets the crossing
+        vddl = points[0] - straight(points, spread.mean, points[0]) / (
+            (spread.mean[1] - spread.mean[0]) / (points[1] - points[0]))
     return vddl
 
 
