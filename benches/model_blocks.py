@@ -18,11 +18,11 @@ import hold_margin_post as hold_post  # noqa: E402
 ROWS = model.ROWS
 COLUMNS = model.COLUMNS
 LEAKAGE_CODES = (0, 5, 10, 15)
-# Ordinary cells hold at every code, so three codes span the range. The
-# canaries are swept at six codes, and their spread is taken from the codes
-# at which all of them hold.
-CELL_CODES = (0, 6, 12)
-CANARY_CODES = (0, 3, 6, 9, 12, 15)
+# Every half is swept at six codes across the range. The spreads of the
+# cells and of the canaries each come from the codes at which all of them
+# hold: the canaries lose theirs at the low codes, and at fs a mismatched
+# cell can lose its own at code 0.
+BUTTERFLY_CODES = (0, 3, 6, 9, 12, 15)
 CELLS = 32
 TERMINALS = ("id", "ibd", "ibs")
 
@@ -88,6 +88,16 @@ def settled(path, names):
             {name: float(table[name][-1]) for name in names})
 
 
+def drivers(deck, **levels):
+    """Static control inputs, each from a kit inverter as in the macro.
+
+    Through a 10 kOhm resistor to a rail, the precharge gates stopped the
+    transient at its first step at ss (time step too small at pre_b).
+    """
+    for net, high in levels.items():
+        deck.add(f"X{net}_driver {'0' if high else 'vddh'} 0 0 vddh vddh {net} sky130_fd_sc_hd__inv_4")
+
+
 def generator(deck, tag, code, vref):
     deck.add(f"Vvref{tag} vref_source{tag} 0 {vref:g}", f"Rvref{tag} vref_source{tag} vref{tag} 1k")
     for bit in range(4):
@@ -149,7 +159,7 @@ def block_deck(environment, code, gmin):
     devices = {"row": macro.row_headers(environment.netlist),
                "canary": macro.row_headers(environment.netlist, "canary_row")}
     deck = Deck(f"model block run, dormant rows at code {code}, calibration finished", environment, gmin)
-    deck.add("Rdeselect vddh dec_b 10k", "Rprecharge 0 pre_b 10k", "Rcal 0 cal 10k")
+    drivers(deck, dec_b=True, pre_b=False, cal=False)
     tag = f"_c{code}"
     level = model.code_vddl(code, environment.vref)
     generator(deck, tag, code, environment.vref)
@@ -173,7 +183,7 @@ def block_deck(environment, code, gmin):
 def flat_deck(environment, gmin):
     """A flat row of each kind with its cell supply at VDDH."""
     deck = Deck("model block run, flat rows", environment, gmin, settle=FLAT_SETTLE)
-    deck.add("Rprecharge 0 pre_b 10k")
+    drivers(deck, pre_b=False)
     # the canary's aid input is held low, as after the lock
     for kind, cell, aid in (("cell", "bitcell", ""), ("canary", "canary_cell", " 0")):
         deck.add(f"Vflat_{kind} vddh vcell_{kind} 0")
@@ -236,7 +246,8 @@ def array_deck(environment, code, gmin):
                "canary": macro.row_headers(environment.netlist, "canary_row")}
     level = model.code_vddl(code, environment.vref)
     deck = Deck(f"whole array dormant at code {code}", environment, gmin)
-    deck.add("Rdeselect vddh dec_b 10k", "Rprecharge 0 pre_b 10k", "Rcal 0 cal 10k", "Rwla vddh wla 100k")
+    drivers(deck, dec_b=True, pre_b=False, cal=False)
+    deck.add("Rwla vddh wla 100k")
     generator(deck, "", code, environment.vref)
     deck.save("vddl", "v(vddl)")
     deck.add("Vvddl vddl vddl_array 0")
@@ -327,35 +338,42 @@ def spread(levels, margins):
             "samples": int(margins.shape[0])}
 
 
+def held_spread(levels, margins, what):
+    """Spread over the codes at which every one of margins[sample][code] holds, two or more.
+
+    Below the lowest such code some sample has lost its lobe, and a lost
+    lobe's zero would bend the straight segments that the model draws.
+    """
+    margins = np.asarray(margins, dtype=float)
+    held = [k for k in range(len(levels)) if np.all(margins[:, k] > 0)]
+    if len(held) < 2:
+        raise ValueError(f"the {what} all hold at {len(held)} of the butterfly codes, not two")
+    return spread(np.asarray(levels)[held], margins[:, held])
+
+
 def cell_spread(folder, codes):
     names = [name for name, _ in halves()]
     levels, tables = hold_post.sweeps(folder, codes, names)
     margins = [[hold_margin(table["time"], table[f"a{i}"], table[f"b{i}"]) for table in tables]
                for i in range(CELLS)]
-    return spread(levels, margins)
+    return held_spread(levels, margins, "cells")
 
 
 def canary_spread(folder, codes):
-    """A canary's margin is the lobe in which it holds the one that it loses first.
-
-    Only the codes at which every canary holds are kept, two or more.
-    """
+    """A canary's margin is the lobe in which it holds the one that it loses first."""
     names = [name for name, _ in halves()]
     levels, tables = hold_post.sweeps(folder, codes, names)
-    margins = np.array([[lobes(table["time"], table[f"ka{i}"], table[f"kb{i}"])[0] for table in tables]
-                        for i in range(hold_post.CANARIES)])
-    held = [k for k in range(len(codes)) if np.all(margins[:, k] > 0)]
-    if len(held) < 2:
-        raise ValueError(f"the canaries all hold at {len(held)} of the codes {list(codes)}, not two")
-    return spread(levels[held], margins[:, held])
+    margins = [[lobes(table["time"], table[f"ka{i}"], table[f"kb{i}"])[0] for table in tables]
+               for i in range(hold_post.CANARIES)]
+    return held_spread(levels, margins, "canaries")
 
 
 def hold_parameters(environment, folder):
     """Runs the butterflies; returns the hold section."""
-    codes = sorted(set(CELL_CODES) | set(CANARY_CODES))
+    codes = BUTTERFLY_CODES
     ngspice.run(butterfly_deck(environment, halves(), codes, "model block run, mismatched cells and canaries"),
                 "butterflies", folder)
-    return {"cells": cell_spread(folder, CELL_CODES), "canaries": canary_spread(folder, CANARY_CODES)}
+    return {"cells": cell_spread(folder, codes), "canaries": canary_spread(folder, codes)}
 
 
 def parameters(environment, gmin, leakage_part, hold_part):

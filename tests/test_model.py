@@ -192,3 +192,13 @@ def test_worst_margin_that_never_holds_fails():
     s = model.Spread((0.3, 0.6), (-0.1, -0.05), (0.0, 0.0), 32)
     with pytest.raises(model.ParameterError):
         model.limit(s, 256)
+
+
+def test_spread_keeps_only_the_codes_where_all_hold():
+    levels = [0.3, 0.4, 0.5]
+    margins = [[0.0, 0.04, 0.08], [0.02, 0.05, 0.09]]
+    s = model_blocks.held_spread(levels, margins, "cells")
+    assert s["vddl_v"] == [0.4, 0.5]
+    assert s["mean_v"] == pytest.approx([0.045, 0.085])
+    with pytest.raises(ValueError):
+        model_blocks.held_spread(levels, [[0.0, 0.0, 0.08], [0.02, 0.05, 0.09]], "cells")
