@@ -77,6 +77,16 @@ vref: build
 	done; \
 	grep -v '^Warning' build/crossings/vref.log; exit $$status
 
+# Outside CI: the model bench at every corner, then the model's long
+# records (leakage at every code, lock against the canary gap, the search)
+# written to doc/model_records.rst
+.PHONY: model_records
+model_records: build
+	for corner in tt ss ff sf fs; do \
+	  signoff sim signoff/sram.toml model --corner $$corner || exit 1; \
+	done
+	$(PYTHON) tools/model_records.py build/signoff/sram.sim.model/spec/model
+
 clean:
 	rm -rf build tests/cases/*.txt
 

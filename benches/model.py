@@ -71,6 +71,8 @@ def main():
     measured = blocks.array_run(environment, code, GMIN, folder / "array")
     repeated = blocks.array_run(environment, code, 10 * GMIN, folder / "array_gmin10")
     error = 100 * abs(predicted["total"] - measured["total"]) / measured["total"]
+    (folder / "array.json").write_text(json.dumps({"code": code, "vddl_v": measured["vddl"],
+                                                   "total_a": measured["total"]}) + "\n")
 
     report({
         "locked_code": code,

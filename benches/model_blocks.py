@@ -46,8 +46,10 @@ class Deck:
         self.lines = [f"{title}\n", environment.includes(),
                       # With ngspice's 100 Newton iterations the operating point of a
                       # dormant row at tt code 0 fell to gmin, source and transient
-                      # stepping; with 400 it converges directly.
-                      f".option klu gmin={gmin:g} abstol={gmin:g} itl1=400\n",
+                      # stepping; with 400 it converges directly. The trapezoidal
+                      # rule rang at 100 ns steps, the bitlines' current swinging by
+                      # +-2 pA about its 0.05 pA at fs, so the decks integrate by gear.
+                      f".option klu gmin={gmin:g} abstol={gmin:g} itl1=400 method=gear\n",
                       f"Vvddh vddh 0 {environment.vdd}\n"]
         self.names = []
         self.vectors = []
@@ -171,12 +173,18 @@ def block_deck(environment, code, gmin):
     precharged(deck, "_r" + tag)
     headers(deck, f"xrow{tag}", devices["row"])
     cell_nodes(deck, f"xrow{tag}", drawn, checkerboard(0), level)
+    # The canary row shares its bitlines with a second ordinary row, as in the
+    # array: on bitlines of its own, the transient stopped on their source's
+    # current (time step too small) at ss and fs. Its share is the
+    # difference from the first row's bitlines.
     deck.add(f"Xcanary{tag} dec_b cal {bitlines('_k' + tag)} wla{tag} vddh vddl_canary{tag} 0 canary_row",
              f"Vvddl_canary{tag} vddl{tag} vddl_canary{tag} 0")
     deck.save(f"vddl_canary{tag}", f"i(vvddl_canary{tag})")
+    deck.add(f"Xmate{tag} dec_b {bitlines('_k' + tag)} wla{tag} vddh vddl{tag} 0 sram_row")
     precharged(deck, "_k" + tag)
     headers(deck, f"xcanary{tag}", devices["canary"])
     cell_nodes(deck, f"xcanary{tag}", False, ONES, level)
+    cell_nodes(deck, f"xmate{tag}", drawn, checkerboard(0), level)
     return deck, devices
 
 
@@ -213,7 +221,7 @@ def block_leakage(values, flat, devices):
         section["cell_bitlines_a"].append(values[f"bitlines_r{tag}"] / COLUMNS)
         section["header_a"].append(row_header)
         section["canary_supply_a"].append(values[f"vddl_canary{tag}"] + canary_header)
-        section["canary_bitlines_a"].append(values[f"bitlines_k{tag}"])
+        section["canary_bitlines_a"].append(values[f"bitlines_k{tag}"] - values[f"bitlines_r{tag}"])
         section["canary_header_a"].append(canary_header)
     section["flat_cell_a"] = (flat["flat_cell"] + flat["bitlines_fcell"]) / COLUMNS
     section["flat_canary_a"] = (flat["flat_canary"] + flat["bitlines_fcanary"]) / COLUMNS

@@ -58,6 +58,31 @@ def edges(runs, corner, png):
     plt.close(figure)
 
 
+def leakage(runs, png):
+    """Array leakage against VDDL from the model at each corner, with the transistor run at the lock."""
+    import json
+    from hagstone import model
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in ("ss", "fs", "tt", "sf", "ff"):
+        parameters = model.load(runs / "model" / corner / "model_parameters.json")
+        array = json.loads((runs / "model" / corner / "array.json").read_text())
+        vddl = [0.29 + 0.005 * k for k in range(86)]
+        line, = axis.semilogy([1000 * v for v in vddl],
+                              [1e9 * model.array_leakage(parameters, v)["total"] for v in vddl],
+                              label=f"{corner}, model")
+        axis.semilogy([1000 * array["vddl_v"]], [1e9 * array["total_a"]], "o", color=line.get_color())
+        axis.axhline(1e9 * model.array_leakage(parameters, 0.5)["flat"], color=line.get_color(),
+                     linestyle=":", linewidth=1)
+    axis.set_xlabel("VDDL (mV)")
+    axis.set_ylabel("array leakage (nA)")
+    axis.set_title("Dormant array from the model (lines), whole array on transistors at the lock (dots),\n"
+                   "flat array at VDDH (dotted)", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(png, dpi=100)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     runs = Path("build/signoff/sram/spec")
@@ -65,10 +90,13 @@ def main():
                         help="spec folder of the run that holds the calibration bench")
     parser.add_argument("--edges", type=Path, default=runs,
                         help="spec folder of the run that holds the row_edges bench")
+    parser.add_argument("--model", type=Path, default=runs,
+                        help="spec folder of the run that holds the model bench")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     arguments = parser.parse_args()
     calibration(arguments.calibration, "ff", arguments.out / "calibration_search.png")
     edges(arguments.edges, "tt", arguments.out / "row_edges.png")
+    leakage(arguments.model, arguments.out / "leakage.png")
 
 
 if __name__ == "__main__":
