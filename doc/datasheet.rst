@@ -247,10 +247,245 @@ These come from ``signoff sim signoff/sram.toml leakage --corner ff``, on the
 extracted row. The whole macro's standby current, generator included, is
 given for every corner in the results table.
 
+Array leakage against VDDL
+--------------------------
+
+The Python model (hagstone/model.py) gives the dormant array's leakage
+against VDDL from block runs of one dormant row, the canary row and a flat
+row of each kind at codes 0, 5, 10 and 15, straight in the logarithm of the
+current between them, and the hold margin of the worst of 256 cells from the
+butterflies of 32 mismatched cells at six codes. The model bench compares it
+with one transistor run of the whole array at the locked code: within 0.9% at
+tt, ff and sf. At ss and fs the block runs do not settle (see the results
+table). Its long records, leakage at every code, the lock against the canary
+gap and the model's search, are in doc/model_records.rst.
+
+.. image:: leakage.png
+
+Lines from the model, dots from the transistor run of the whole array at the
+lock, dotted lines for the flat array at VDDH, each at its corner's supply
+and temperature (``signoff sim signoff/sram.toml model``, drawn row
+extracted; ``make plots``).
+
 Results
 -------
 
-STANDBY_AND_RESULTS
+Every figure of the table comes from the run named in its source column:
+transistor figures from the whole of ``.ci/run`` in a clean clone (its
+``signoff run signoff/sram.toml -j 6`` and ``signoff run signoff/row.toml -j
+6``), the model's from ``signoff sim signoff/sram.toml model`` at each corner,
+the controller's from its own benches. "Extracted row" means the drawn
+sram_row extracted from its layout inside a macro whose other blocks are
+schematic; "schematic" means every block is. A blank cell is a corner at which
+the row is not run. The canary limit at ss (302.9 mV, missed) and the model's
+figures at ss and fs (none) are the rows not met; signoff/pending lists them
+with the calibration's slow canary flip, VDDL's ripple under 10 MHz accesses
+and the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 8 8 8 8 8 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Source
+   * - Bits read back right (function)
+     - at least 512
+     - 544
+     - 544
+     - 544
+     - 544
+     - 544
+     - extracted row
+   * - Bits wrong or mid-rail (project row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted row
+   * - Wordline above VCELL, whole pattern, mV
+     - at most 50
+     - 17.6
+     - 19.6
+     - 24.9
+     - 22.1
+     - 16.6
+     - extracted row
+   * - Wordline minus VCELL at the far ends, mV (row_edges)
+     - at most 50
+     - 15.9
+     - 17.0
+     - 14.3
+     - 12.2
+     - 18.0
+     - extracted row and schematic canary row
+   * - Wordline minus VCELL, drawn row alone, mV (row.toml)
+     - at most 50
+     - 10.6
+     - 13.1
+     - 9.1
+     - 9.9
+     - 13.7
+     - extracted row
+   * - VDDH less VCELL as the wordline rises, mV (project row)
+     - at most 50
+     - 39.2
+     - 33.7
+     - 44.8
+     - 47.7
+     - 29.8
+     - extracted row and schematic canary row
+   * - Far-end wordline and VCELL swing, % (project rows)
+     - at least 90
+     - 100.0
+     - 100.0
+     - 100.0
+     - 100.0
+     - 100.0
+     - extracted row
+   * - Read access, ns
+     - at most 6
+     -
+     - 5.90
+     -
+     -
+     -
+     - extracted row, slower of codes 0 and 15
+   * - Sense-amplifier offset sigma, 30 samples, mV
+     - at most 15
+     - 7.9
+     -
+     -
+     -
+     -
+     - schematic
+   * - Worst hold margin of 256 mismatched cells at the lock, mV
+     - at least 25
+     - 94.7
+     - 107.4
+     - 110.4
+     - 146.4
+     - 124.1
+     - schematic, two samples
+   * - Lowest canary limit, mV (project row)
+     - at least 327
+     - 346.8
+     - 302.9 (missed)
+     - 452.6
+     - 430.8
+     - 534.1
+     - schematic, nominal
+   * - Leakage cut, %
+     - at least 40
+     -
+     -
+     - 79.2
+     -
+     -
+     - extracted row
+   * - Calibration lock, cycles
+     - at most 200
+     - 190
+     - 190
+     - 135
+     - 190
+     - 102
+     - extracted row
+   * - Locked code, controller and own search agree
+     -
+     - 0
+     - 0
+     - 7
+     - 0
+     - 10
+     - extracted row
+   * - Supply current at 10 MHz, uA
+     - at most 60
+     - 54.6
+     -
+     -
+     -
+     -
+     - extracted row
+   * - Generator phase margin, deg
+     - at least 60
+     - 74.8
+     - 72.5
+     - 73.9
+     - 75.1
+     - 68.5
+     - schematic
+   * - Macro standby current, CEN high, clock stopped, uA
+     -
+     - 15.8
+     - 13.1
+     - 23.6
+     - 16.8
+     - 14.6
+     - extracted row
+   * - Model against transistors, array leakage at the lock, %
+     - at most 25
+     - 0.87
+     - no figure
+     - 0.08
+     - 0.16
+     - no figure
+     - model; whole array on transistors, extracted row
+   * - Model's array leakage cut at the lock, % (project row)
+     - at least 40
+     -
+     -
+     - 79.2
+     -
+     -
+     - model
+   * - Controller bench, failed checks
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL, no corner
+   * - Controller bench, first-failure codes covered
+     - at least 17
+     - 17
+     -
+     -
+     -
+     -
+     - RTL, no corner
+   * - Controller reset test, unknown output bits
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL, no corner
+   * - Controller routing violations
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - OpenROAD flow
+   * - Controller worst slack, slow and fast corner, ns
+     - at least 0
+     - 0.498, 0.098
+     -
+     -
+     -
+     -
+     - OpenROAD flow, routed
 
 Blocks
 ------

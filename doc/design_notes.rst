@@ -440,6 +440,10 @@ system under ``/usr/bin/time``). signoff/row.toml took 43 CPU seconds.
      - 1.6 min
      - 1
      - 1.6 min
+   * - model (search, butterflies, block decks, array at two gmins)
+     - 3.3 to 5.2 min (``signoff sim``, three other runs beside it)
+     - 5
+     - about 20 min
    * - sense_offset, 30 samples at tt
      - 0.1 min a sample
      - 30
@@ -1025,6 +1029,126 @@ Routing over the CPU budget
    routing now reuses the access points of global routing
    (``-no_pin_access`` in DETAILED_ROUTE_ARGS), and routing still converges
    to no violation.
+
+Model
+-----
+
+Figures in this section come from ``signoff sim signoff/sram.toml model
+--corner C``, one corner at a time, on the schematic cells with the drawn row
+extracted. The block runs and the array run take the row from the bench's
+netlist, so they hold the extracted row as the macro benches do.
+
+Operating point lost the stored data
+   The first block run found its currents by an operating point, with a
+   .nodeset on q and qb of every cell. At gmin 1e-17 the Newton iterations
+   failed, and the gmin, source and transient stepping that ngspice fell back
+   on lost the data of 135 of 160 cells (tt). A second trial with the decks
+   split by code lost 24 to 32 of 32 cells at tt and fs, and kept them only
+   at ss. The decks now start each cell from an .ic on q and qb and settle
+   for 4 us, as the leakage bench does; every cell's data is checked at the
+   end.
+
+Block deck over five minutes
+   Four codes in one deck, each with its own generator, took 5 CPU minutes a
+   run, and the flat rows in the same deck took as long again. The rows
+   settle from their .ic with a time constant of about 0.3 us at tt, and the
+   flat rows at VDDH within 10 ns, so the flat rows run for 100 ns in a deck
+   of their own. One deck a code, integrated by gear, takes 4 to 8 CPU
+   seconds.
+
+Transient stopped at its first step at ss
+   Precharge gates held low through 10 kOhm stopped the ss transient at
+   3 ps (time step too small at pre_b). With a 100 fF capacitor on the gates,
+   gear, or 100 transient iterations it still stopped. Every static control
+   input now comes from a kit inverter, as in the macro, and the deck runs.
+
+Canary bitlines on their own source
+   The canary row on bitlines of its own stopped its transient at ss code 5
+   and fs code 10 (time step too small at that source's current), with gear,
+   a 50 ns maximum step, reltol 1e-4, 400 transient iterations, abstol 1e-16
+   or an .ic on the canary's inner nodes. Without the source it crawled for
+   10 minutes. Sharing its bitlines with a second ordinary row, as in the
+   array, it runs in seconds; the canary's share is the difference from the
+   first row's bitlines.
+
+Trapezoidal ringing
+   At fs the bitlines' current swung by +-2 pA from one 100 ns step to the
+   next about its 0.05 pA, and the dormant row's current by a quarter, so the
+   mean of the last quarter came out negative. The model decks integrate by
+   gear.
+
+Cold corners not settled (open)
+   At ss and fs (0 C) a cell leaks femtoamperes, and after 4 us of settling
+   the currents that charge the cells' nodes are still picoamperes: the
+   ordinary row's bitlines read -1.65 pA at ss code 0 and -9.2 pA at fs code
+   0, and the canary row's supply -2.75 pA at ss code 10. The bench stops
+   on the negative parameter, so model_leakage has no figure at ss and fs
+   and stays in signoff/pending. The leakage there is too small to settle in
+   a transient (a node of a few fF on femtoamperes has a time constant of
+   about 0.1 s); a figure would need the DC currents of each device at the
+   transient's node voltages, which leave the charging currents out.
+
+Hold margin extrapolated from two codes
+   Mean and sigma of the butterflies at codes 6 and 12 were drawn straight
+   down to code 0, which put the worst of 256 cells at 20.9 mV at tt code 0.
+   The margin bends at low VDDL, so the halves are now swept at six codes
+   across the range and the model runs straight between neighbouring codes
+   (35.1 mV at tt code 0). The spreads keep only the codes where every
+   sample holds, since at fs a mismatched cell loses its margin at code 0.
+
+Results at the corners that settle (``model`` bench, one corner a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lock
+     - Array, transistors (nA)
+     - Array, model (nA)
+     - leak_error_pct
+     - At ten times gmin (nA)
+     - CPU
+   * - tt
+     - code 0
+     - 0.7927
+     - 0.7858
+     - 0.87
+     - 0.7928
+     - 4.8 min
+   * - ff
+     - code 7
+     - 110.74
+     - 110.83
+     - 0.08
+     - 110.74
+     - 3.3 min
+   * - sf
+     - code 0
+     - 2.6846
+     - 2.6803
+     - 0.16
+     - 2.6847
+     - 3.5 min
+   * - ss
+     - none
+     - 
+     - 
+     - stopped, see above
+     - 
+     - 3.5 min
+   * - fs
+     - none
+     - 
+     - 
+     - stopped, see above
+     - 
+     - 5.2 min
+
+The model's expected worst margin of 256 cells (mean less 2.8 sigma of 32
+mismatched cells) is below what the hold bench finds on 256 cells: 87.7 mV
+at the model's own lock at tt (code 4) and 35.1 mV at code 0, against the
+hold bench's 94.7 mV at its lock. No row compares the two; the hold bench's
+figure is the one held to the specification.
 
 Controller
 ----------

@@ -79,7 +79,11 @@ Review of the plan
      - Leakage and retention decks set gmin and abstol to 1e-17 (leakage) or
        1e-15 (searches).
      - ``leakage`` prints ``cut_pct`` at gmin and at ten times gmin and fails
-       when they differ by more than 1%. The model bench is not yet built.
+       when they differ by more than 1%. ``model`` runs the whole array at
+       gmin and at ten times gmin and fails when they differ by more than 1%
+       (0.01% at tt, ff and sf); at ss and fs it has no figure, because its
+       transient leaves picoamperes of charging current against femtoamperes
+       of leakage (signoff/pending, sram:spec:model_leakage).
    * - 8
      - A signed figure met only by being negative fails sign-off, and a dead
        probe would read negative and pass.

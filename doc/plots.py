@@ -63,9 +63,15 @@ def leakage(runs, png):
     import json
     from hagstone import model
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    drawn = []
     for corner in ("ss", "fs", "tt", "sf", "ff"):
-        parameters = model.load(runs / "model" / corner / "model_parameters.json")
-        array = json.loads((runs / "model" / corner / "array.json").read_text())
+        try:
+            parameters = model.load(runs / "model" / corner / "model_parameters.json")
+            array = json.loads((runs / "model" / corner / "array.json").read_text())
+        except (model.ParameterError, OSError, ValueError) as error:
+            print(f"plots: no leakage curve at {corner}: {error}")
+            continue
+        drawn.append(corner)
         vddl = [0.29 + 0.005 * k for k in range(86)]
         line, = axis.semilogy([1000 * v for v in vddl],
                               [1e9 * model.array_leakage(parameters, v)["total"] for v in vddl],
@@ -73,6 +79,8 @@ def leakage(runs, png):
         axis.semilogy([1000 * array["vddl_v"]], [1e9 * array["total_a"]], "o", color=line.get_color())
         axis.axhline(1e9 * model.array_leakage(parameters, 0.5)["flat"], color=line.get_color(),
                      linestyle=":", linewidth=1)
+    if not drawn:
+        sys.exit("plots: no corner of the model bench could be read")
     axis.set_xlabel("VDDL (mV)")
     axis.set_ylabel("array leakage (nA)")
     axis.set_title("Dormant array from the model (lines), whole array on transistors at the lock (dots),\n"
@@ -93,10 +101,15 @@ def main():
     parser.add_argument("--model", type=Path, default=runs,
                         help="spec folder of the run that holds the model bench")
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--plots", nargs="+", choices=("calibration", "edges", "leakage"),
+                        default=("calibration", "edges", "leakage"))
     arguments = parser.parse_args()
-    calibration(arguments.calibration, "ff", arguments.out / "calibration_search.png")
-    edges(arguments.edges, "tt", arguments.out / "row_edges.png")
-    leakage(arguments.model, arguments.out / "leakage.png")
+    if "calibration" in arguments.plots:
+        calibration(arguments.calibration, "ff", arguments.out / "calibration_search.png")
+    if "edges" in arguments.plots:
+        edges(arguments.edges, "tt", arguments.out / "row_edges.png")
+    if "leakage" in arguments.plots:
+        leakage(arguments.model, arguments.out / "leakage.png")
 
 
 if __name__ == "__main__":

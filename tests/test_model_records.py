@@ -37,15 +37,22 @@ def test_records_known_entries(cases):
     assert "- 200.0" in row and "- -1" in row
 
 
-def test_records_fail_without_a_corner(cases):
+def test_records_name_a_missing_corner(cases):
     folder = runs(cases, ("tt", "ss", "ff", "sf"))
     (folder / "fs" / "model_parameters.json").unlink(missing_ok=True)
-    with pytest.raises(model.ParameterError):
-        model_records.write(folder, cases / "model_records_short.rst")
+    out = cases / "model_records_short.rst"
+    failures = model_records.write(folder, out)
+    assert list(failures) == ["fs"]
+    assert "No record at fs:" in out.read_text()
 
 
-def test_records_fail_on_a_file_of_another_corner(cases):
+def test_records_refuse_a_file_of_another_corner(cases):
     folder = runs(cases, model_records.CORNERS)
     (folder / "ss" / "model_parameters.json").write_text(json.dumps(parameters(corner="ff")))
+    failures = model_records.write(folder, cases / "model_records_swapped.rst")
+    assert list(failures) == ["ss"] and "corner ff" in failures["ss"]
+
+
+def test_records_fail_with_no_corner(cases):
     with pytest.raises(model.ParameterError):
-        model_records.write(folder, cases / "model_records_swapped.rst")
+        model_records.write(cases / "model_records_none", cases / "model_records_none.rst")

@@ -74,11 +74,18 @@ def search(corner, parameters):
 
 
 def write(runs, out):
-    parameters = {}
+    """Writes the records of every corner whose parameters read; returns the failures of the others."""
+    parameters, failures = {}, {}
     for corner in CORNERS:
-        parameters[corner] = model.load(Path(runs) / corner / "model_parameters.json")
-        if parameters[corner].corner != corner:
-            raise model.ParameterError(f"{runs}/{corner}: the file is of corner {parameters[corner].corner}")
+        try:
+            read = model.load(Path(runs) / corner / "model_parameters.json")
+            if read.corner != corner:
+                raise model.ParameterError(f"{runs}/{corner}: the file is of corner {read.corner}")
+            parameters[corner] = read
+        except model.ParameterError as error:
+            failures[corner] = str(error)
+    if not parameters:
+        raise model.ParameterError(f"{runs}: no corner's parameters read")
     text = ["Model records",
             "=============",
             "",
@@ -89,6 +96,8 @@ def write(runs, out):
             "bench's netlist holds it). The model bench compares the model with one",
             "transistor run of the whole array at the locked code; nothing else here",
             "is checked against transistors.",
+            "",
+            *[f"No record at {corner}: {reason}." for corner, reason in failures.items()],
             "",
             "Array leakage against the code",
             "------------------------------",
@@ -116,6 +125,7 @@ def write(runs, out):
         title, body = search(corner, p)
         text += [title, "", body]
     Path(out).write_text("\n".join(text))
+    return failures
 
 
 def main():
@@ -124,9 +134,11 @@ def main():
     parser.add_argument("--out", type=Path, default=Path("doc/model_records.rst"))
     arguments = parser.parse_args()
     try:
-        write(arguments.runs, arguments.out)
+        failures = write(arguments.runs, arguments.out)
     except model.ParameterError as error:
         sys.exit(f"model_records: {error}")
+    if failures:
+        sys.exit(f"model_records: written without {', '.join(failures)}; the reasons are in {arguments.out}")
 
 
 if __name__ == "__main__":

@@ -64,6 +64,8 @@ are not met are listed in signoff/pending.
 | Supply current at 10 MHz, uA | at most 60 | 54.6 | | | | | extracted row |
 | Generator phase margin, deg | at least 60 | 74.8 | 72.5 | 73.9 | 75.1 | 68.5 | schematic |
 | Macro standby current, CEN high, clock stopped, uA | | 15.8 | 13.1 | 23.6 | 16.8 | 14.6 | extracted row |
+| Model against transistors, array leakage at the lock, % | at most 25 | 0.87 | no figure | 0.08 | 0.16 | no figure | model; whole array on transistors, extracted row |
+| Model's array leakage cut at the lock, % (project row) | at least 40 | | | 79.2 | | | model |
 | Controller bench, failed checks | 0 | 0 | | | | | RTL, no corner |
 | Controller bench, first-failure codes covered | at least 17 | 17 | | | | | RTL, no corner |
 | Controller reset test, unknown output bits | 0 | 0 | | | | | RTL, no corner |
@@ -107,6 +109,7 @@ under $PDK_ROOT are needed as well.
 | `make check` | builds everything, runs the tests, then `signoff run` on each configuration |
 | `make controller`, `make controller_flow` | the controller's Icarus bench and its OpenROAD flow |
 | `make plots` | the datasheet's plots from the waveforms of a sign-off run |
+| `make model_records` | the model bench at every corner, then the model's long records in doc/model_records.rst |
 | `make crossings`, `make vref` | the runs outside CI at the crossings and at both ends of VREF |
 
 `.ci/run` installs what it uses and calls `make check`.
