@@ -82,10 +82,14 @@ vref: build
 # written to doc/model_records.rst
 .PHONY: model_records
 model_records: build
+	rm -rf build/model_records; mkdir -p build/model_records; \
+	status=0; \
 	for corner in tt ss ff sf fs; do \
-	  signoff sim signoff/sram.toml model --corner $$corner || exit 1; \
-	done
-	$(PYTHON) tools/model_records.py build/signoff/sram.sim.model/spec/model
+	  signoff sim signoff/sram.toml model --corner $$corner || status=1; \
+	  cp -r build/signoff/sram.sim.model/spec/model/$$corner build/model_records/ || status=1; \
+	done; \
+	$(PYTHON) tools/model_records.py build/model_records || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build tests/cases/*.txt
