@@ -273,8 +273,8 @@ Results
 Every figure of the table comes from the run named in its source column:
 transistor figures from the whole of ``.ci/run`` in a clean clone (its
 ``signoff run signoff/sram.toml -j 6`` and ``signoff run signoff/row.toml -j
-6``), the model's from ``signoff sim signoff/sram.toml model`` at each corner,
-the controller's from its own benches. "Extracted row" means the drawn
+6``), the model's from the same run's model bench, the controller's from
+its own benches in that run. "Extracted row" means the drawn
 sram_row extracted from its layout inside a macro whose other blocks are
 schematic; "schematic" means every block is. A blank cell is a corner at which
 the row is not run. The canary limit at ss (302.9 mV, missed) and the model's

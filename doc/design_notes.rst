@@ -467,7 +467,11 @@ the tolerances set its cost.
 
 CI over its budget (open)
    The whole of CI takes about 290 CPU minutes against 150, and would need
-   about 145 minutes on a 2-core machine, more than CI's 120. Attempts, each
+   about 145 minutes on a 2-core machine, more than CI's 120. The last whole
+   ``.ci/run`` in a clean clone, with the model bench and its fault added
+   and bypass in the calibration deck, took 254.9 CPU minutes (252.2 user,
+   2.7 system) and 2788 s of wall time on 8 cores, so about 128 minutes on
+   two cores. Attempts, each
    kept: bypass and a 20 ns maximum step on the macro decks (function 1.32
    times faster); hold_margin split into a canary deck at every code and a
    cell deck at four codes (2.1 times), then each sweep ended 0.16 V above its

@@ -72,11 +72,13 @@ are not met are listed in signoff/pending.
 | Controller routing violations | 0 | 0 | | | | | OpenROAD flow |
 | Controller worst slack, slow and fast corner, ns | at least 0 | 0.498, 0.098 | | | | | OpenROAD flow, routed |
 
-The canary's limit at ss is the one locked row that is missed. At ss, tt and
-sf the canary also does not flip within the controller's wait, so the
-calibration locks at code 0 there, where the worst cell still holds. VDDL
-moves by 28 to 47 mV on average under 10 MHz accesses against 10 mV, and the
-whole of CI takes about 290 CPU minutes against 150. These are listed in
+The canary's limit at ss is the one locked row that is missed, and the
+model bench gives no figure at ss and fs, where its block runs do not settle
+on femtoamperes of leakage. At ss, tt and sf the canary also does not flip
+within the controller's wait, so the calibration locks at code 0 there, where
+the worst cell still holds. VDDL moves by 28 to 47 mV on average under 10 MHz
+accesses against 10 mV, and the whole of CI took 254.9 CPU minutes against
+150 (46.5 minutes of wall time on 8 cores). These are listed in
 signoff/pending, and doc/design_notes.rst records the attempts. The stretch
 rows are missed at read access (4 ns) and canary gap (60 mV, 160 to 377 mV
 nominal), and met at leakage cut (50%).
