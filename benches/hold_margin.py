@@ -26,11 +26,14 @@ def sweep_end(code, vref=1.2):
     return math.ceil(round((code_volts(code) * vref / 1.2 + 0.16) / 0.02, 6)) * 0.02
 
 
-def deck(environment, halves, codes, title):
-    """Open-loop halves swept at each code, VDDL from the generator."""
+def deck(environment, halves, codes, title, gmin=1e-15, preamble=""):
+    """Open-loop halves swept at each code, VDDL from the generator.
+
+    preamble goes after the includes, for a bench that sets its own parameters.
+    """
     vdd = environment.vdd
-    lines = [f"{title}\n", environment.includes(),
-             ".option klu gmin=1e-15 abstol=1e-15\n",
+    lines = [f"{title}\n", environment.includes(), preamble,
+             f".option klu gmin={gmin:g} abstol={gmin:g}\n",
              f"Vvddh vddh 0 {vdd}\n",
              f"Vvref vref_source 0 {environment.vref:g}\nRvref vref_source vref 1k\n"]
 

@@ -291,39 +291,11 @@ def array_run(environment, code, gmin, folder):
 # Butterflies of the hold model
 
 def butterfly_deck(environment, halves, codes, title):
-    """Open-loop halves swept at each code, with the kit's mismatch on."""
-    vdd = environment.vdd
-    lines = [f"{title}\n", environment.includes(),
-             "* The bench runs no mismatch sample, so its butterflies turn the kit's\n"
-             "* mismatch on themselves, drawn from the run's fixed seed.\n",
-             ".param MC_MM_SWITCH=1\n",
-             f".option klu gmin={BUTTERFLY_GMIN:g} abstol={BUTTERFLY_GMIN:g}\n",
-             f"Vvddh vddh 0 {vdd}\n",
-             f"Vvref vref_source 0 {environment.vref:g}\nRvref vref_source vref 1k\n"]
-
-    lines.append("\n* code bits through 1 kOhm\n")
-    for bit in range(4):
-        lines.append(f"Vcode{bit} code{bit}_source 0 0\nRcode{bit} code{bit}_source code{bit} 1k\n")
-    lines.append("Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen\n")
-
-    lines.append("\n* halves with a common swept input, bitlines precharged, canary aid on\n")
-    lines.append("Vx x_source 0 0\nRx x_source x 1k\n")
-    outputs = []
-    for name, cell in halves:
-        aid = " vddh" if cell.startswith("canary") else ""
-        lines.append(f"X{name} x {name} vddh 0 vddl vddl 0{aid} {cell}\n")
-        outputs.append(f"v({name})")
-    lines.append(f".save v(vddl) {' '.join(outputs)}\n")
-
-    lines.append(".control\n")
-    for code in codes:
-        for bit in range(4):
-            lines.append(f"alter vcode{bit} dc = {vdd if (code >> bit) & 1 else 0.0}\n")
-        lines.append(f"dc vx -0.1 {hold_bench.sweep_end(code, environment.vref):.2f} 0.02\n")
-        lines.append(f"wrdata sweep_{code} v(vddl) {' '.join(outputs)}\n")
-        lines.append("destroy all\n")
-    lines.append(".endc\n.end\n")
-    return "".join(lines)
+    """The hold bench's open-loop halves at each code, with the kit's mismatch on."""
+    preamble = ("* The bench runs no mismatch sample, so its butterflies turn the kit's\n"
+                "* mismatch on themselves, drawn from the run's fixed seed.\n"
+                ".param MC_MM_SWITCH=1\n")
+    return hold_bench.deck(environment, halves, codes, title, BUTTERFLY_GMIN, preamble)
 
 
 def halves():

@@ -226,12 +226,18 @@ def margin(spread, vddl, count):
     return straight(spread.vddl, spread.mean, vddl) - worst_quantile(count) * sigma
 
 
+# Steps of one segment's width tried below the first point, and bisections
+LIMIT_STEPS = 20
+BISECTIONS = 60
+
+
 def limit(spread, count):
     """Lowest VDDL at which the worst of count cells still holds: where its margin reaches zero.
 
-    The worst margin is straight within each segment, so the crossing is
-    found in the lowest segment where it changes sign, or below the first
-    point along the first segment when every point holds.
+    The crossing is bracketed below the lowest butterfly point at which the
+    worst cell holds, by the point beneath it or, when every point holds, by
+    steps of the first segment's width down from the first point, and then
+    bisected. Bisection also serves where sigma is clipped at zero.
     """
     points = spread.vddl
     worst = [margin(spread, v, count) for v in points]
@@ -240,19 +246,25 @@ def limit(spread, count):
     k = 0
     while worst[k] <= 0:
         k += 1
-    if k == 0:
-        if worst[1] <= worst[0]:
-            raise ParameterError("the worst margin does not rise with VDDL below the first point")
-        low, high = 0, 1
+    high = points[k]
+    if k > 0:
+        low = points[k - 1]
     else:
-        low, high = k - 1, k
-    slope = (worst[high] - worst[low]) / (points[high] - points[low])
-    vddl = points[low] - worst[low] / slope
-    if k == 0 and margin(spread, vddl, count) > 1e-9:
-        # sigma clipped at zero below the first point: the mean alone sets the crossing
-        vddl = points[0] - straight(points, spread.mean, points[0]) / (
-            (spread.mean[1] - spread.mean[0]) / (points[1] - points[0]))
-    return vddl
+        step = points[1] - points[0]
+        low = points[0] - step
+        for _ in range(LIMIT_STEPS):
+            if margin(spread, low, count) <= 0:
+                break
+            low -= step
+        else:
+            raise ParameterError("the worst margin does not close below the first butterfly point")
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (low + high)
+        if margin(spread, middle, count) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
 
 
 def first_failure(canary_limit, vref=1.2):

@@ -202,3 +202,15 @@ def test_spread_keeps_only_the_codes_where_all_hold():
     assert s["mean_v"] == pytest.approx([0.045, 0.085])
     with pytest.raises(ValueError):
         model_blocks.held_spread(levels, [[0.0, 0.0, 0.08], [0.02, 0.05, 0.09]], "cells")
+
+
+def test_margin_that_grows_downwards_has_no_limit():
+    s = model.Spread((0.3, 0.6), (0.2, 0.1), (0.0, 0.0), 32)
+    with pytest.raises(model.ParameterError):
+        model.limit(s, 256)
+
+
+def test_limit_where_sigma_is_clipped_below_the_first_point():
+    # sigma falls to zero below 0.3 V, so the mean alone closes, at 0.2 V
+    s = model.Spread((0.3, 0.6), (0.1, 0.4), (0.0, 0.03), 32)
+    assert model.limit(s, 256) == pytest.approx(0.2, abs=1e-9)
