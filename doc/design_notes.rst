@@ -471,7 +471,8 @@ CI over its budget (open)
    ``.ci/run`` in a clean clone, with the model bench and its fault added
    and bypass in the calibration deck, took 254.9 CPU minutes (252.2 user,
    2.7 system) and 2788 s of wall time on 8 cores, so about 128 minutes on
-   two cores. Attempts, each
+   two cores. The next, with the same benches, took 273.0 CPU minutes and
+   3057 s. Attempts, each
    kept: bypass and a 20 ns maximum step on the macro decks (function 1.32
    times faster); hold_margin split into a canary deck at every code and a
    cell deck at four codes (2.1 times), then each sweep ended 0.16 V above its

@@ -77,8 +77,9 @@ model bench gives no figure at ss and fs, where its block runs do not settle
 on femtoamperes of leakage. At ss, tt and sf the canary also does not flip
 within the controller's wait, so the calibration locks at code 0 there, where
 the worst cell still holds. VDDL moves by 28 to 47 mV on average under 10 MHz
-accesses against 10 mV, and the whole of CI took 254.9 CPU minutes against
-150 (46.5 minutes of wall time on 8 cores). These are listed in
+accesses against 10 mV, and the whole of CI took 254.9 and 273.0 CPU minutes
+against 150 in its last two clean runs (46.5 and 51.0 minutes of wall time
+on 8 cores). These are listed in
 signoff/pending, and doc/design_notes.rst records the attempts. The stretch
 rows are missed at read access (4 ns) and canary gap (60 mV, 160 to 377 mV
 nominal), and met at leakage cut (50%).
