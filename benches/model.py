@@ -64,12 +64,14 @@ def main():
     parameters = block_runs(environment, folder)
 
     # model at the search's lock, against one transistor run of the whole array,
-    # repeated at ten times gmin to show that the figure has settled
+    # repeated with gmin cut tenfold to show that the figure has settled. At 0 C
+    # gmin's share is about 0.2% of the array's few picoamperes, so ten times
+    # gmin would move the figure by 2% however well it had settled.
     code = found["locked_code"]
     vddl = model.code_vddl(code, ARRAY_VREF)
     predicted = model.array_leakage(parameters, vddl)
     measured = blocks.array_run(environment, code, GMIN, folder / "array")
-    repeated = blocks.array_run(environment, code, 10 * GMIN, folder / "array_gmin10")
+    repeated = blocks.array_run(environment, code, GMIN / 10, folder / "array_gmin_cut")
     error = 100 * abs(predicted["total"] - measured["total"]) / measured["total"]
     (folder / "array.json").write_text(json.dumps({"code": code, "vddl_v": measured["vddl"],
                                                    "total_a": measured["total"]}) + "\n")
@@ -80,7 +82,7 @@ def main():
         "no_flip": found["no_flip"],
         "vddl_locked_mv": 1000 * found["vddl_locked_v"],
         "array_transistors_na": 1e9 * measured["total"],
-        "array_transistors_gmin10_na": 1e9 * repeated["total"],
+        "array_transistors_gmin_cut_na": 1e9 * repeated["total"],
         "array_model_na": 1e9 * predicted["total"],
         "leak_error_pct": error,
         "cells_model_na": 1e9 * predicted["cells"],
@@ -95,7 +97,7 @@ def main():
     })
     if abs(repeated["total"] - measured["total"]) > AGREEMENT * measured["total"]:
         sys.exit(f"the array's transistor leakage moves from {1e9 * measured['total']:.4g} to "
-                 f"{1e9 * repeated['total']:.4g} nA at ten times gmin")
+                 f"{1e9 * repeated['total']:.4g} nA with gmin cut tenfold")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from hagstone import macro, model, ngspice  # noqa: E402
 from hagstone.butterfly import hold_margin, lobes  # noqa: E402
 from hagstone.measure import lost_cells  # noqa: E402
-from hagstone.table import read_table  # noqa: E402
+from hagstone.table import read_point, read_raw_last  # noqa: E402
 
 import hold_margin as hold_bench  # noqa: E402
 import hold_margin_post as hold_post  # noqa: E402
@@ -30,16 +30,19 @@ TERMINALS = ("id", "ibd", "ibs")
 # a few femtoamperes at 0 C, so their gmin is kept 1000 times below that.
 BUTTERFLY_GMIN = 1e-18
 
-# Settling time of the dormant rows: from their .ic, what a dormant row
-# draws decays with a time constant of about 0.3 us at tt code 0, so after
-# 4 us the last quarter's mean is within a few percent of its end. Flat rows
-# at VDDH settle within 10 ns to four digits, so their run is short.
+# Settling time of the dormant rows before their operating point: from
+# their .ic, what a dormant row draws decays with a time constant of about
+# 0.3 us at tt code 0, so after 4 us every node lies near its DC level. Flat
+# rows at VDDH settle within 10 ns to four digits, so their run is short. At
+# 0 C a cell's node carries femtoamperes and takes milliseconds to settle, so
+# the currents are never read from the transient: an operating point started
+# from its last point gives them without the charging currents.
 SETTLE = 4e-6
 FLAT_SETTLE = 100e-9
 
 
 class Deck:
-    """Lines of a deck and the named vectors that its settling run writes."""
+    """Lines of a deck, its stored bits and the named vectors of its operating point."""
 
     def __init__(self, title, environment, gmin, settle=SETTLE):
         self.settle = settle
@@ -51,6 +54,7 @@ class Deck:
                       # +-2 pA about its 0.05 pA at fs, so the decks integrate by gear.
                       f".option klu gmin={gmin:g} abstol={gmin:g} itl1=400 method=gear\n",
                       f"Vvddh vddh 0 {environment.vdd}\n"]
+        self.initial = []
         self.names = []
         self.vectors = []
         self.cells = []
@@ -63,31 +67,46 @@ class Deck:
         self.vectors.append(vector)
 
     def cell(self, label, q, qb, bit, level):
-        """A stored bit, held at the start and checked at the end."""
-        self.add(f".ic v({q})={level * bit:.4f} v({qb})={level * (1 - bit):.4f}")
+        """A stored bit, held at the start of the settling run and checked at the operating point."""
+        self.initial.append(f".ic v({q})={level * bit:.4f} v({qb})={level * (1 - bit):.4f}\n")
         self.save(f"q_{label}", f"v({q})")
         self.save(f"qb_{label}", f"v({qb})")
         self.cells.append((label, bit))
 
-    def text(self, table):
-        # An operating point at this gmin fails its Newton iterations, and
-        # the gmin, source and transient stepping that ngspice falls back on
-        # let the cells settle where they will, dormant or flat. So each q
-        # starts from an .ic, as in the leakage bench, and the currents are
-        # read once settled.
-        vectors = " ".join(self.vectors)
+    def settling_text(self, raw):
+        """The settling run, which writes every vector of its last points to raw.
+
+        An operating point from scratch at this gmin fails its Newton
+        iterations, and the gmin, source and transient stepping that ngspice
+        falls back on let the cells settle where they will. So each q starts
+        from an .ic, as in the leakage bench, and settles in a transient.
+        """
         step = min(100e-9, self.settle / 10)
-        return ("".join(self.lines) + f".save {vectors}\n.tran {step / 5:g} {self.settle:g} 0 {step:g}\n"
-                f".control\nrun\nwrdata {table} {vectors}\n.endc\n.end\n")
+        return ("".join(self.lines + self.initial) + ".save all\n"
+                f".tran {step / 5:g} {self.settle:g} {0.9 * self.settle:g} {step:g}\n"
+                f".control\nrun\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
 
+    def point_text(self, levels, table):
+        """The operating point from the settling run's last levels, a .nodeset on every node."""
+        nodesets = [f".nodeset {name}={value:.10g}\n" for name, value in sorted(levels.items())
+                    if name.startswith("v(") and "#" not in name]
+        if not nodesets:
+            raise ngspice.SimulationError("the settling run wrote no node voltage")
+        vectors = " ".join(self.vectors)
+        # op from the control section, since a .op card in batch mode lists
+        # every node and device of the array in the log
+        return ("".join(self.lines + nodesets) + f".save {vectors}\n"
+                f".control\nop\nwrdata {table} {vectors}\n.endc\n.end\n")
 
-def settled(path, names):
-    """Each vector's mean over the last quarter of the run, and its last value."""
-    table = read_table(path, names)
-    time = table["time"]
-    mask = time >= 0.75 * time[-1]
-    return ({name: float(np.mean(table[name][mask])) for name in names},
-            {name: float(table[name][-1]) for name in names})
+    def solve(self, name, folder):
+        """Settles the deck, solves its operating point and checks every stored bit there."""
+        folder = Path(folder)
+        ngspice.run(self.settling_text(f"{name}_settling.raw"), f"{name}_settling", folder)
+        levels = read_raw_last(folder / f"{name}_settling.raw")
+        ngspice.run(self.point_text(levels, f"{name}.txt"), name, folder)
+        values = read_point(folder / f"{name}.txt", self.names)
+        checked(values, self.cells)
+        return values
 
 
 def drivers(deck, **levels):
@@ -138,12 +157,16 @@ def header_current(values, row_path, devices):
                for k in range(len(devices)) for terminal in TERMINALS)
 
 
+class LostData(ngspice.SimulationError):
+    pass
+
+
 def checked(final, cells):
     """Fails when a cell, given as (label, bit), has lost its data by the end of the run."""
     stored = dict(cells)
     lost = lost_cells(stored, {label: (final[f"q_{label}"], final[f"qb_{label}"]) for label in stored})
     if lost:
-        raise ngspice.SimulationError(f"{len(lost)} cells lost their data at the operating point, first {lost[0]}")
+        raise LostData(f"{len(lost)} cells lost their data at the operating point, first {lost[0]}")
 
 
 def checkerboard(row):
@@ -205,14 +228,14 @@ def flat_deck(environment, gmin):
     return deck
 
 
-def block_leakage(values, flat, devices):
+def block_leakage(values, flat, devices, codes=LEAKAGE_CODES):
     """The leakage section of a parameter file from the block run's values."""
     # What a row takes from its VCELL is what comes in through its header
     # and its VDDL switch, so a header that pushes into VDDL leaves the
     # cells' share as it is.
     section = {name: [] for name in ("vddl_v", "cell_supply_a", "cell_bitlines_a", "header_a",
                                      "canary_supply_a", "canary_bitlines_a", "canary_header_a")}
-    for code in LEAKAGE_CODES:
+    for code in codes:
         tag = f"_c{code}"
         row_header = header_current(values, f"xrow{tag}", devices["row"])
         canary_header = header_current(values, f"xcanary{tag}", devices["canary"])
@@ -231,18 +254,23 @@ def block_leakage(values, flat, devices):
 def leakage_parameters(environment, gmin, folder):
     """Runs the leakage blocks at one gmin, one deck a code; returns the leakage section."""
     values = {}
+    held = []
     for code in LEAKAGE_CODES:
         deck, devices = block_deck(environment, code, gmin)
         name = f"blocks_c{code}"
-        ngspice.run(deck.text(f"{name}.txt"), name, folder)
-        mean, final = settled(Path(folder) / f"{name}.txt", deck.names)
-        checked(final, deck.cells)
-        values.update(mean)
-    flat = flat_deck(environment, gmin)
-    ngspice.run(flat.text("flat.txt"), "flat", folder)
-    levels, final = settled(Path(folder) / "flat.txt", flat.names)
-    checked(final, flat.cells)
-    return block_leakage(values, levels, devices)
+        try:
+            values.update(deck.solve(name, folder))
+        except LostData as error:
+            # At fs code 0 the cells' low nodes sit 55 mV below their high
+            # ones at DC and the canaries have flipped, so the code is at the
+            # cells' own limit and below the canary's: it gives no point.
+            print(f"block code {code} left out: {error}")
+            continue
+        held.append(code)
+    if len(held) < 2:
+        raise ngspice.SimulationError(f"the block rows hold their data at {len(held)} of the codes, not two")
+    flat = flat_deck(environment, gmin).solve("flat", folder)
+    return block_leakage(values, flat, devices, held)
 
 
 # Transistor run of the whole array
@@ -282,10 +310,7 @@ def array_leakage(values, devices):
 
 def array_run(environment, code, gmin, folder):
     deck, devices = array_deck(environment, code, gmin)
-    ngspice.run(deck.text("array.txt"), "array", folder)
-    values, final = settled(Path(folder) / "array.txt", deck.names)
-    checked(final, deck.cells)
-    return array_leakage(values, devices)
+    return array_leakage(deck.solve("array", folder), devices)
 
 
 # Butterflies of the hold model

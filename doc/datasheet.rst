@@ -255,9 +255,11 @@ against VDDL from block runs of one dormant row, the canary row and a flat
 row of each kind at codes 0, 5, 10 and 15, straight in the logarithm of the
 current between them, and the hold margin of the worst of 256 cells from the
 butterflies of 32 mismatched cells at six codes. The model bench compares it
-with one transistor run of the whole array at the locked code: within 0.9% at
-tt, ff and sf. At ss and fs the block runs do not settle (see the results
-table). Its long records, leakage at every code, the lock against the canary
+with one transistor run of the whole array at the locked code: within 0.5%
+at every corner. Each block run and the array run settle for 4 us from their
+stored data, and an operating point started from the transient's last point
+gives their currents. At fs the rows lose their data at code 0, so the fs
+curve below code 5 is drawn along its end segment. Its long records, leakage at every code, the lock against the canary
 gap and the model's search, are in doc/model_records.rst.
 
 .. image:: leakage.png
@@ -277,10 +279,9 @@ transistor figures from the whole of ``.ci/run`` in a clean clone (its
 its own benches in that run. "Extracted row" means the drawn
 sram_row extracted from its layout inside a macro whose other blocks are
 schematic; "schematic" means every block is. A blank cell is a corner at which
-the row is not run. The canary limit at ss (302.9 mV, missed) and the model's
-figures at ss and fs (none) are the rows not met; signoff/pending lists them
-with the calibration's slow canary flip, VDDL's ripple under 10 MHz accesses
-and the CI budget.
+the row is not run. The canary limit at ss (302.9 mV, missed) is the locked
+row not met; signoff/pending lists it with the calibration's slow canary
+flip, the canary at the crossings and VDDL's ripple under 10 MHz accesses.
 
 .. list-table::
    :header-rows: 1
@@ -432,11 +433,11 @@ and the CI budget.
      - extracted row
    * - Model against transistors, array leakage at the lock, %
      - at most 25
-     - 0.87
-     - no figure
+     - 0.45
+     - 0.41
      - 0.08
-     - 0.16
-     - no figure
+     - 0.08
+     - 0.08
      - model; whole array on transistors, extracted row
    * - Model's array leakage cut at the lock, % (project row)
      - at least 40

@@ -402,8 +402,85 @@ Canary VCELL kicked by the bitlines (open)
 CPU time of the benches
 -----------------------
 
-The figures below come from one ``signoff run signoff/sram.toml -j 6`` of
-the whole configuration in a clean clone, with the drawn row extracted into
+The CPU time of the same benches depends on the machine as much as on the
+benches. The whole ``.ci/run`` of commit c804cfb in a clean clone took 120.4
+CPU minutes (118.1 user, 2.3 system) and 1302 s of wall time on an 8-core
+AMD EPYC virtual machine, where the runs of 838b907 and 8874c16, with the
+same benches, had taken 254.9 and 273.0 CPU minutes on the machine of the
+earlier runs. One copy of the function bench at tt took 12.1 CPU minutes on
+the later machine (``signoff sim signoff/sram.toml function --corner tt``
+under ``/usr/bin/time`` with one other simulation beside it), against 27.7
+to 29.4 minutes on the earlier one. Six copies of the first 0.6 us of the
+function pattern run side by side on the later machine took 25.2 to 28.7 s
+of user time each, against 25.6 s for one copy alone, so running six
+simulations at once adds about 5%.
+
+Each run's wall time in the c804cfb run (six single-threaded simulations at
+a time, so close to each run's CPU time; from the times of its files under
+build/signoff/sram/spec):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - One corner
+     - Runs in CI
+     - In CI
+   * - function
+     - 11.8 to 12.7 min
+     - 5
+     - 61.4 min
+   * - calibration
+     - 4.6 min at fs to 7.5 min at tt
+     - 5
+     - 30.9 min
+   * - hold_margin, nominal and two mismatch samples
+     - 0.34 to 0.63 min a run
+     - 15
+     - 7.1 min
+   * - model, transient block runs (before the operating points)
+     - 1.3 to 2.1 min
+     - 5
+     - 8.3 min
+   * - read_access
+     - 4.1 min at ss
+     - 1
+     - 4.1 min
+   * - sense_offset
+     - 0.05 min a sample
+     - 30
+     - 1.6 min
+   * - supply_current
+     - 1.5 min
+     - 1
+     - 1.5 min
+   * - row_edges
+     - 0.17 to 0.18 min
+     - 5
+     - 0.9 min
+   * - controller_flow, controller
+     - 0.8 and 0.1 min
+     - 1 each
+     - 0.9 min
+   * - leakage
+     - 0.65 min at ff
+     - 1
+     - 0.65 min
+   * - generator_loop
+     - under 0.1 min
+     - 5
+     - under 0.1 min
+   * - three planted faults
+     - 96 s of wall time for the three
+     - 1
+     - about 2 min
+
+The model bench with its operating points took 3.1, 5.6, 2.5, 2.6 and 4.6
+CPU minutes at tt, ss, ff, sf and fs, run as five ``signoff sim`` at once
+(user and system time under ``/usr/bin/time``).
+
+On the earlier machine the figures below came from one ``signoff run
+signoff/sram.toml -j 6`` of the whole configuration in a clean clone, with the drawn row extracted into
 every macro bench, while two other simulations ran beside it. Each run is
 one ngspice thread, so its wall time is close to its CPU time. The whole run
 took 53 minutes of wall time and 288 CPU minutes (17,035 s user and 226 s
@@ -465,8 +542,9 @@ evaluation an iteration (``rusage`` over its first 5 us). A run of its first
 one and with ngspice's default gmin and abstol, so neither the extraction nor
 the tolerances set its cost.
 
-CI over its budget (open)
-   The whole of CI takes about 290 CPU minutes against 150, and would need
+CI over its budget
+   On the earlier machine the whole of CI took about 290 CPU minutes against
+   150, and would have needed
    about 145 minutes on a 2-core machine, more than CI's 120. The last whole
    ``.ci/run`` in a clean clone, with the model bench and its fault added
    and bypass in the calibration deck, took 254.9 CPU minutes (252.2 user,
@@ -495,6 +573,9 @@ CI over its budget (open)
    simulations, each took 16% more CPU time than one copy on a quiet
    machine, so ``-j 4`` in place of ``-j 6`` would save well under a tenth
    of the total.
+   On the later machine the same benches took 120.4 CPU minutes (see "CPU
+   time of the benches" above), within the budget, and about 60 minutes of
+   wall time on two cores.
 
 Memory of the macro decks
    The read_access deck holds 3.0 GB, and function about as much. In the run
@@ -1039,7 +1120,7 @@ Model
 -----
 
 Figures in this section come from ``signoff sim signoff/sram.toml model
---corner C``, one corner at a time, on the schematic cells with the drawn row
+--corner C``, one corner a run, on the schematic cells with the drawn row
 extracted. The block runs and the array run take the row from the bench's
 netlist, so they hold the extracted row as the macro benches do.
 
@@ -1050,8 +1131,8 @@ Operating point lost the stored data
    on lost the data of 135 of 160 cells (tt). A second trial with the decks
    split by code lost 24 to 32 of 32 cells at tt and fs, and kept them only
    at ss. The decks now start each cell from an .ic on q and qb and settle
-   for 4 us, as the leakage bench does; every cell's data is checked at the
-   end.
+   for 4 us, as the leakage bench does, before the operating point of "Cold
+   corners not settled" below; every cell's data is checked there.
 
 Block deck over five minutes
    Four codes in one deck, each with its own generator, took 5 CPU minutes a
@@ -1082,16 +1163,37 @@ Trapezoidal ringing
    mean of the last quarter came out negative. The model decks integrate by
    gear.
 
-Cold corners not settled (open)
+Cold corners not settled
    At ss and fs (0 C) a cell leaks femtoamperes, and after 4 us of settling
-   the currents that charge the cells' nodes are still picoamperes: the
+   the currents that charge the cells' nodes were still picoamperes: the
    ordinary row's bitlines read -1.65 pA at ss code 0 and -9.2 pA at fs code
-   0, and the canary row's supply -2.75 pA at ss code 10. The bench stops
-   on the negative parameter, so model_leakage has no figure at ss and fs
-   and stays in signoff/pending. The leakage there is too small to settle in
-   a transient (a node of a few fF on femtoamperes has a time constant of
-   about 0.1 s); a figure would need the DC currents of each device at the
-   transient's node voltages, which leave the charging currents out.
+   0, and the canary row's supply -2.75 pA at ss code 10, so the bench stopped
+   on the negative parameter. Attempts:
+
+   - A 10 ms settling run, gear with a 1 ms maximum step. At ss the block
+     currents settle within about 2 ms (the row's supply at 187 to 188 fA
+     from 2 ms on) and the model met the array to 0.51%, but the array moved
+     by 1.9% at ten times gmin. At fs the run crawled: the low node of each
+     ordinary cell at code 0 rises over milliseconds (0.21 V at 0.6 ms), the
+     step stays near 1.5 us, and one millisecond of the block deck took 95
+     CPU seconds (94 s with itl4=100, 78 s with abstol 1e-16).
+   - An operating point started from the last point of the transient, with a
+     .nodeset on every node. From the fs block deck at 0.6 ms it converged
+     without stepping in 3 s, to a low node at 0.2506 V against a high one at
+     0.3050 V (VDDL 0.3067 V), and a row's bitlines at +2.3 fA.
+
+   Fix: every block deck and the array deck settle for 4 us from their .ic as
+   before, then an operating point from the transient's last point, a
+   .nodeset on every node, gives the currents, and the stored data is checked
+   there. At fs code 0 that operating point lands with the ordinary cells
+   flipped and the 16 canaries flipped (their limit is above code 0 with the
+   aid off), so a code whose block rows lose their data is left out of the
+   parameters, and the model draws its end segment below the lowest code
+   that holds (code 5 at fs, whose lock is code 10). The check that the
+   array's figure has settled now cuts gmin tenfold instead of raising it: at
+   0 C gmin's share of the array's 5.6 pA is about 0.2%, so ten times gmin
+   moved it by 2% however well it had settled, and with gmin cut to 1e-18 it
+   moves by 0.15%.
 
 Hold margin extrapolated from two codes
    Mean and sigma of the butterflies at codes 6 and 12 were drawn straight
@@ -1101,7 +1203,9 @@ Hold margin extrapolated from two codes
    (35.1 mV at tt code 0). The spreads keep only the codes where every
    sample holds, since at fs a mismatched cell loses its margin at code 0.
 
-Results at the corners that settle (``model`` bench, one corner a run):
+Results (``signoff sim signoff/sram.toml model --corner C``, the five corners
+at once in five clones, schematic cells with the drawn row extracted; CPU is
+user and system time under ``/usr/bin/time``):
 
 .. list-table::
    :header-rows: 1
@@ -1111,43 +1215,43 @@ Results at the corners that settle (``model`` bench, one corner a run):
      - Array, transistors (nA)
      - Array, model (nA)
      - leak_error_pct
-     - At ten times gmin (nA)
+     - With gmin cut tenfold (nA)
      - CPU
    * - tt
      - code 0
-     - 0.7927
-     - 0.7858
-     - 0.87
-     - 0.7928
-     - 4.8 min
+     - 0.75148
+     - 0.74811
+     - 0.45
+     - 0.75147
+     - 3.1 min
+   * - ss
+     - code 0
+     - 0.0055952
+     - 0.0056182
+     - 0.41
+     - 0.0055867
+     - 5.6 min
    * - ff
      - code 7
      - 110.74
      - 110.83
      - 0.08
      - 110.74
-     - 3.3 min
+     - 2.5 min
    * - sf
      - code 0
-     - 2.6846
-     - 2.6803
-     - 0.16
-     - 2.6847
-     - 3.5 min
-   * - ss
-     - none
-     - 
-     - 
-     - stopped, see above
-     - 
-     - 3.5 min
+     - 2.7763
+     - 2.7741
+     - 0.08
+     - 2.7763
+     - 2.6 min
    * - fs
-     - none
-     - 
-     - 
-     - stopped, see above
-     - 
-     - 5.2 min
+     - code 10
+     - 5.7570
+     - 5.7618
+     - 0.08
+     - 5.7569
+     - 4.6 min
 
 The model's expected worst margin of 256 cells (mean less 2.8 sigma of 32
 mismatched cells) is below what the hold bench finds on 256 cells: 87.7 mV

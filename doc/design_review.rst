@@ -79,11 +79,10 @@ Review of the plan
      - Leakage and retention decks set gmin and abstol to 1e-17 (leakage) or
        1e-15 (searches).
      - ``leakage`` prints ``cut_pct`` at gmin and at ten times gmin and fails
-       when they differ by more than 1%. ``model`` runs the whole array at
-       gmin and at ten times gmin and fails when they differ by more than 1%
-       (0.01% at tt, ff and sf); at ss and fs it has no figure, because its
-       transient leaves picoamperes of charging current against femtoamperes
-       of leakage (signoff/pending, sram:spec:model_leakage).
+       when they differ by more than 1%. ``model`` takes its currents from
+       operating points started from a settling transient, runs the whole
+       array at gmin and with gmin cut tenfold, and fails when they differ by
+       more than 1% (0.15% at ss, 0.01% or less elsewhere).
    * - 8
      - A signed figure met only by being negative fails sign-off, and a dead
        probe would read negative and pass.
@@ -199,8 +198,9 @@ Review of the first cut
        was then added to the calibration deck, where it kept the lock at ff
        and fs.
      - ``.ci/run`` prints its CPU total beside its wall time. Each bench's
-       CPU time at one corner is in the design notes. The total is still
-       above 150 CPU-minutes and stays open in signoff/pending.
+       CPU time at one corner is in the design notes. A clean run of c804cfb
+       took 120.4 CPU-minutes on an 8-core machine, where the same benches
+       had taken 254.9 and 273.0 on the machine of the earlier runs.
    * - 19
      - The wordline lead and other timing figures moved by tens of millivolts
        between reltol 1e-3 and 1e-4.

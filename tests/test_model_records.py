@@ -56,3 +56,18 @@ def test_records_refuse_a_file_of_another_corner(cases):
 def test_records_fail_with_no_corner(cases):
     with pytest.raises(model.ParameterError):
         model_records.write(cases / "model_records_none", cases / "model_records_none.rst")
+
+
+def test_records_mark_codes_beyond_the_block_points(cases):
+    # the test file's block points are 0.3 and 0.5 V: code 0 lies on them, code 15 far above
+    folder = cases / "model_records_beyond" / "runs"
+    (folder / "tt").mkdir(parents=True, exist_ok=True)
+    (folder / "tt" / "model_parameters.json").write_text(json.dumps(parameters()))
+    out = cases / "model_records_beyond" / "records.rst"
+    model_records.write(folder, out)
+    rows = out.read_text().split("Array leakage against the code")[1].split("   * - ")
+    code_0 = next(row for row in rows if row.startswith("0\n"))
+    code_15 = next(row for row in rows if row.startswith("15\n"))
+    assert "*" not in code_0
+    assert code_15.count("*") == 2
+    assert "Block points at tt: 300.0, 500.0 mV." in out.read_text()

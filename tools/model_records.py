@@ -28,15 +28,27 @@ def table(header, rows):
     return "\n".join(lines) + "\n"
 
 
+# A code whose VDDL lies further than this outside a corner's block points is
+# marked as drawn along an end segment, beyond the points; the block runs sit
+# at the generator's own VDDL, a few millivolts from the nominal one.
+BEYOND = 0.020
+
+
+def beyond(parameters, vddl):
+    points = parameters.leakage.vddl
+    return vddl < points[0] - BEYOND or vddl > points[-1] + BEYOND
+
+
 def leakage(parameters):
     header = ["code", "VDDL (mV)"] + [f"{corner} array (nA)" for corner in parameters] + \
              [f"{corner} cut (%)" for corner in parameters]
     rows = []
     for code in range(calibration.TOP_CODE + 1):
         vddl = model.code_vddl(code)
+        marks = ["*" if beyond(p, vddl) else "" for p in parameters.values()]
         figures = [model.array_leakage(p, vddl) for p in parameters.values()]
-        rows.append([code, f"{1000 * vddl:.1f}"] + [f"{1e9 * f['total']:.4g}" for f in figures]
-                    + [f"{f['cut_pct']:.1f}" for f in figures])
+        rows.append([code, f"{1000 * vddl:.1f}"] + [f"{1e9 * f['total']:.4g}{m}" for f, m in zip(figures, marks)]
+                    + [f"{f['cut_pct']:.1f}{m}" for f, m in zip(figures, marks)])
     return table(header, rows)
 
 
@@ -103,9 +115,15 @@ def write(runs, out):
             "------------------------------",
             "",
             "Dormant array, canary row included, with bitlines precharged, and the cut",
-            "against the flat array with every cell supply at VDDH.",
+            "against the flat array with every cell supply at VDDH. A figure marked *",
+            "lies more than 20 mV outside its corner's block points and is drawn along",
+            "the end segment; a code at which the block rows lose their data gives no",
+            "point, and the block points of each corner are listed below the table.",
             "",
             leakage(parameters),
+            *[f"Block points at {corner}: "
+              + ", ".join(f"{1000 * v:.1f}" for v in p.leakage.vddl) + " mV." for corner, p in parameters.items()],
+            "",
             "Hold margin and lock against the canary gap",
             "-------------------------------------------",
             "",

@@ -64,7 +64,7 @@ are not met are listed in signoff/pending.
 | Supply current at 10 MHz, uA | at most 60 | 54.6 | | | | | extracted row |
 | Generator phase margin, deg | at least 60 | 74.8 | 72.5 | 73.9 | 75.1 | 68.5 | schematic |
 | Macro standby current, CEN high, clock stopped, uA | | 15.8 | 13.1 | 23.6 | 16.8 | 14.6 | extracted row |
-| Model against transistors, array leakage at the lock, % | at most 25 | 0.87 | no figure | 0.08 | 0.16 | no figure | model; whole array on transistors, extracted row |
+| Model against transistors, array leakage at the lock, % | at most 25 | 0.45 | 0.41 | 0.08 | 0.08 | 0.08 | model; whole array on transistors, extracted row |
 | Model's array leakage cut at the lock, % (project row) | at least 40 | | | 79.2 | | | model |
 | Controller bench, failed checks | 0 | 0 | | | | | RTL, no corner |
 | Controller bench, first-failure codes covered | at least 17 | 17 | | | | | RTL, no corner |
@@ -72,15 +72,14 @@ are not met are listed in signoff/pending.
 | Controller routing violations | 0 | 0 | | | | | OpenROAD flow |
 | Controller worst slack, slow and fast corner, ns | at least 0 | 0.498, 0.098 | | | | | OpenROAD flow, routed |
 
-The canary's limit at ss is the one locked row that is missed, and the
-model bench gives no figure at ss and fs, where its block runs do not settle
-on femtoamperes of leakage. At ss, tt and sf the canary also does not flip
-within the controller's wait, so the calibration locks at code 0 there, where
-the worst cell still holds. VDDL moves by 28 to 47 mV on average under 10 MHz
-accesses against 10 mV, and the whole of CI took 254.9 and 273.0 CPU minutes
-against 150 in its last two clean runs (46.5 and 51.0 minutes of wall time
-on 8 cores). These are listed in
-signoff/pending, and doc/design_notes.rst records the attempts. The stretch
+The canary's limit at ss is the one locked row that is missed. At ss, tt and
+sf the canary also does not flip within the controller's wait, so the
+calibration locks at code 0 there, where the worst cell still holds. VDDL
+moves by 28 to 47 mV on average under 10 MHz accesses against 10 mV. These
+are listed in signoff/pending, and doc/design_notes.rst records the attempts.
+The whole of CI took 120.4 CPU minutes and 1302 s of wall time on 8 cores in
+a clean run of c804cfb, against a budget of 150; on the machine of the
+earlier runs the same benches had taken 254.9 and 273.0 CPU minutes. The stretch
 rows are missed at read access (4 ns) and canary gap (60 mV, 160 to 377 mV
 nominal), and met at leakage cut (50%).
 
