@@ -479,6 +479,13 @@ The model bench with its operating points took 3.1, 5.6, 2.5, 2.6 and 4.6
 CPU minutes at tt, ss, ff, sf and fs, run as five ``signoff sim`` at once
 (user and system time under ``/usr/bin/time``).
 
+In the next clean run, of a29eb49, with the model's operating points, the
+same times were: function 14.0 to 15.5 minutes a corner (73.7 in all),
+calibration 5.3 to 8.1 (35.8), model 2.0 to 5.2 (15.8), hold_margin 8.4 in
+all, read_access 5.5, supply_current 1.7, row_edges 1.7 and sense_offset 1.8
+in all, and the three faults 137 s of wall time; the whole run took 150.4
+CPU minutes.
+
 On the earlier machine the figures below came from one ``signoff run
 signoff/sram.toml -j 6`` of the whole configuration in a clean clone, with the drawn row extracted into
 every macro bench, while two other simulations ran beside it. Each run is
@@ -542,7 +549,7 @@ evaluation an iteration (``rusage`` over its first 5 us). A run of its first
 one and with ngspice's default gmin and abstol, so neither the extraction nor
 the tolerances set its cost.
 
-CI over its budget
+CI over its budget (open)
    On the earlier machine the whole of CI took about 290 CPU minutes against
    150, and would have needed
    about 145 minutes on a 2-core machine, more than CI's 120. The last whole
@@ -574,8 +581,18 @@ CI over its budget
    machine, so ``-j 4`` in place of ``-j 6`` would save well under a tenth
    of the total.
    On the later machine the same benches took 120.4 CPU minutes (see "CPU
-   time of the benches" above), within the budget, and about 60 minutes of
-   wall time on two cores.
+   time of the benches" above), and the next run, with the model's operating
+   points, 150.4 CPU minutes (147.0 user, 3.4 system) and 1739 s of wall
+   time: the model bench rose from 8.3 to 15.8 minutes, and function and
+   calibration took 73.7 and 35.8 minutes against 61.4 and 30.9 with the
+   same decks, so the machine's speed moves the total by a fifth from run to
+   run. Two CI runs elsewhere, of c804cfb and of an earlier commit, took 2868
+   and 2970 s of wall time, as the earlier machine did, so there the total is
+   likely near its 255 to 277 minutes. Function and calibration, at 92 to
+   110 minutes, are the whole budget by themselves; their cost is the time
+   points of a 22,048-equation deck (three body nodes a device in the kit's
+   models) at about 4.6 Newton iterations a point (function's first 0.6 us,
+   ``rusage all``), so the budget stays open.
 
 Memory of the macro decks
    The read_access deck holds 3.0 GB, and function about as much. In the run

@@ -198,9 +198,10 @@ Review of the first cut
        was then added to the calibration deck, where it kept the lock at ff
        and fs.
      - ``.ci/run`` prints its CPU total beside its wall time. Each bench's
-       CPU time at one corner is in the design notes. A clean run of c804cfb
-       took 120.4 CPU-minutes on an 8-core machine, where the same benches
-       had taken 254.9 and 273.0 on the machine of the earlier runs.
+       CPU time at one corner is in the design notes. The last clean run took
+       150.4 CPU-minutes on an 8-core machine and the one before 120.4; the
+       same benches had taken 254.9 to 276.5 on the machine of the earlier
+       runs. The budget stays open in signoff/pending.
    * - 19
      - The wordline lead and other timing figures moved by tens of millivolts
        between reltol 1e-3 and 1e-4.

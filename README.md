@@ -77,9 +77,11 @@ sf the canary also does not flip within the controller's wait, so the
 calibration locks at code 0 there, where the worst cell still holds. VDDL
 moves by 28 to 47 mV on average under 10 MHz accesses against 10 mV. These
 are listed in signoff/pending, and doc/design_notes.rst records the attempts.
-The whole of CI took 120.4 CPU minutes and 1302 s of wall time on 8 cores in
-a clean run of c804cfb, against a budget of 150; on the machine of the
-earlier runs the same benches had taken 254.9 and 273.0 CPU minutes. The stretch
+The whole of CI took 150.4 CPU minutes and 1739 s of wall time on 8 cores in
+its last clean run, against a budget of 150, and 120.4 minutes in the run
+before it, whose model bench had no operating points; the same benches
+vary by about a fifth from run to run, and took 254.9 to 276.5 CPU minutes on
+the machine of the earlier runs, so the budget stays in signoff/pending. The stretch
 rows are missed at read access (4 ns) and canary gap (60 mV, 160 to 377 mV
 nominal), and met at leakage cut (50%).
 
