@@ -162,7 +162,7 @@ class LostData(ngspice.SimulationError):
 
 
 def checked(final, cells):
-    """Fails when a cell, given as (label, bit), has lost its data by the end of the run."""
+    """Fails when a cell, given as (label, bit), has lost its data at the operating point."""
     stored = dict(cells)
     lost = lost_cells(stored, {label: (final[f"q_{label}"], final[f"qb_{label}"]) for label in stored})
     if lost:
@@ -261,7 +261,7 @@ def leakage_parameters(environment, gmin, folder):
         try:
             values.update(deck.solve(name, folder))
         except LostData as error:
-            # At fs code 0 the cells' low nodes sit 55 mV below their high
+            # At fs code 0 the cells' low nodes sit 54 mV below their high
             # ones at DC and the canaries have flipped, so the code is at the
             # cells' own limit and below the canary's: it gives no point.
             print(f"block code {code} left out: {error}")
