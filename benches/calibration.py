@@ -54,16 +54,14 @@ def access_counts(table, vdd):
 
 
 def stop_time(search_flip_code):
-    """End of the run: four cycles after a lock two codes below the search's, else 204 us.
+    """End of the run: four cycles after a lock two codes below the search's, or after the no-failure lock.
 
     The controller locks 14 + 11 * (16 - F) cycles after reset for a first failure at code F, and
     after 190 cycles when no code fails. Reset is released at 2 us.
     """
     lowest = search_flip_code - 2
-    if lowest <= 0:
-        return CYCLES * PERIOD
-    cycles = 14 + 11 * (16 - lowest) + 4
-    return min(2e-6 + cycles * PERIOD, CYCLES * PERIOD)
+    cycles = 190 if lowest <= 0 else 14 + 11 * (16 - lowest)
+    return min(2e-6 + (cycles + 4) * PERIOD, CYCLES * PERIOD)
 
 
 def main():

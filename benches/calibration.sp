@@ -248,8 +248,8 @@ Xgenerator vref code0 code1 code2 code3 vddl vddh vss vddl_gen
 .tran 10n $STOP 0 500n
 
 * The bench ends the run a few cycles after the lock that its own canary search predicts, with
-* two codes to spare, or at 204 us. A lock later than that leaves the figures unmeasured, so the
-* run fails.
+* two codes to spare, or four cycles after the lock at code 0 when the search finds no flip. A
+* lock later than that leaves the figures unmeasured, so the run fails.
 .control
 run
 let last = length(time) - 1

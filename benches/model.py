@@ -64,14 +64,15 @@ def main():
     parameters = block_runs(environment, folder)
 
     # model at the search's lock, against one transistor run of the whole array,
-    # repeated with gmin cut tenfold to show that the figure has settled. At 0 C
-    # gmin's share is about 0.2% of the array's few picoamperes, so ten times
-    # gmin would move the figure by 2% however well it had settled.
+    # whose operating point is solved again with gmin cut tenfold to show that
+    # the figure has settled. At 0 C gmin's share is about 0.2% of the array's
+    # few picoamperes, so ten times gmin would move the figure by 2% however
+    # well it had settled. Both points start from one settling run, since the
+    # settling only gives the operating point its starting levels.
     code = found["locked_code"]
     vddl = model.code_vddl(code, ARRAY_VREF)
     predicted = model.array_leakage(parameters, vddl)
-    measured = blocks.array_run(environment, code, GMIN, folder / "array")
-    repeated = blocks.array_run(environment, code, GMIN / 10, folder / "array_gmin_cut")
+    measured, repeated = blocks.array_runs(environment, code, (GMIN, GMIN / 10), folder / "array")
     error = 100 * abs(predicted["total"] - measured["total"]) / measured["total"]
     (folder / "array.json").write_text(json.dumps({"code": code, "vddl_v": measured["vddl"],
                                                    "total_a": measured["total"]}) + "\n")

@@ -46,14 +46,8 @@ class Deck:
 
     def __init__(self, title, environment, gmin, settle=SETTLE):
         self.settle = settle
-        self.lines = [f"{title}\n", environment.includes(),
-                      # With ngspice's 100 Newton iterations the operating point of a
-                      # dormant row at tt code 0 fell to gmin, source and transient
-                      # stepping; with 400 it converges directly. The trapezoidal
-                      # rule rang at 100 ns steps, the bitlines' current swinging by
-                      # +-2 pA about its 0.05 pA at fs, so the decks integrate by gear.
-                      f".option klu gmin={gmin:g} abstol={gmin:g} itl1=400 method=gear\n",
-                      f"Vvddh vddh 0 {environment.vdd}\n"]
+        self.gmin = gmin
+        self.lines = [f"{title}\n", environment.includes(), f"Vvddh vddh 0 {environment.vdd}\n"]
         self.initial = []
         self.names = []
         self.vectors = []
@@ -73,6 +67,15 @@ class Deck:
         self.save(f"qb_{label}", f"v({qb})")
         self.cells.append((label, bit))
 
+    @staticmethod
+    def options(gmin):
+        # With ngspice's 100 Newton iterations the operating point of a
+        # dormant row at tt code 0 fell to gmin, source and transient
+        # stepping; with 400 it converges directly. The trapezoidal rule
+        # rang at 100 ns steps, the bitlines' current swinging by +-2 pA
+        # about its 0.05 pA at fs, so the decks integrate by gear.
+        return f".option klu gmin={gmin:g} abstol={gmin:g} itl1=400 method=gear\n"
+
     def settling_text(self, raw):
         """The settling run, which writes every vector of its last points to raw.
 
@@ -82,11 +85,11 @@ class Deck:
         from an .ic, as in the leakage bench, and settles in a transient.
         """
         step = min(100e-9, self.settle / 10)
-        return ("".join(self.lines + self.initial) + ".save all\n"
+        return ("".join(self.lines + [self.options(self.gmin)] + self.initial) + ".save all\n"
                 f".tran {step / 5:g} {self.settle:g} {0.9 * self.settle:g} {step:g}\n"
                 f".control\nrun\nset filetype=ascii\nwrite {raw}\n.endc\n.end\n")
 
-    def point_text(self, levels, table):
+    def point_text(self, levels, table, gmin=None):
         """The operating point from the settling run's last levels, a .nodeset on every node."""
         nodesets = [f".nodeset {name}={value:.10g}\n" for name, value in sorted(levels.items())
                     if name.startswith("v(") and "#" not in name]
@@ -95,18 +98,27 @@ class Deck:
         vectors = " ".join(self.vectors)
         # op from the control section, since a .op card in batch mode lists
         # every node and device of the array in the log
-        return ("".join(self.lines + nodesets) + f".save {vectors}\n"
+        options = self.options(self.gmin if gmin is None else gmin)
+        return ("".join(self.lines + [options] + nodesets) + f".save {vectors}\n"
                 f".control\nop\nwrdata {table} {vectors}\n.endc\n.end\n")
 
-    def solve(self, name, folder):
-        """Settles the deck, solves its operating point and checks every stored bit there."""
+    def solve(self, name, folder, gmins=None):
+        """Settles the deck, solves its operating point and checks every stored bit there.
+
+        With gmins, one operating point is solved at each gmin from the same
+        settling run, and their values are returned in that order.
+        """
         folder = Path(folder)
         ngspice.run(self.settling_text(f"{name}_settling.raw"), f"{name}_settling", folder)
         levels = read_raw_last(folder / f"{name}_settling.raw")
-        ngspice.run(self.point_text(levels, f"{name}.txt"), name, folder)
-        values = read_point(folder / f"{name}.txt", self.names)
-        checked(values, self.cells)
-        return values
+        found = []
+        for index, gmin in enumerate([self.gmin] if gmins is None else gmins):
+            point = name if index == 0 else f"{name}_gmin{gmin:g}"
+            ngspice.run(self.point_text(levels, f"{point}.txt", gmin), point, folder)
+            values = read_point(folder / f"{point}.txt", self.names)
+            checked(values, self.cells)
+            found.append(values)
+        return found[0] if gmins is None else found
 
 
 def drivers(deck, **levels):
@@ -308,9 +320,10 @@ def array_leakage(values, devices):
             "total": header + values["bitlines"] + max(from_vddl, 0.0)}
 
 
-def array_run(environment, code, gmin, folder):
-    deck, devices = array_deck(environment, code, gmin)
-    return array_leakage(deck.solve("array", folder), devices)
+def array_runs(environment, code, gmins, folder):
+    """The array's leakage at each gmin, every operating point started from one settling run at the first."""
+    deck, devices = array_deck(environment, code, gmins[0])
+    return [array_leakage(values, devices) for values in deck.solve("array", folder, gmins)]
 
 
 # Butterflies of the hold model

@@ -1,4 +1,5 @@
 """Runs ngspice decks for the command benches, one thread a run."""
+import ctypes.util
 import os
 import subprocess
 from pathlib import Path
@@ -15,8 +16,31 @@ FATAL = ("timestep too small", "Transient solution failed", "simulation(s) abort
          "doAnalyses: ", "Error: ", "singular matrix", "time reversal", "XSPICE time is behind")
 
 
+# Every kit device gets its own copy of its model's bins, close to 1 MB a
+# device and 3 GB for the macro. With jemalloc preloaded a macro deck takes
+# about a third less CPU time than under glibc's allocator and writes
+# bit-identical results, so ngspice runs with it wherever it is installed.
+ALLOCATOR = "jemalloc"
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def allocator():
+    """File name of the preloaded allocator, or None when it is not installed."""
+    return ctypes.util.find_library(ALLOCATOR)
+
+
+def process_environment():
+    """The environment of an ngspice run: ours, with the allocator preloaded."""
+    environment = dict(os.environ)
+    library = allocator()
+    if library is not None:
+        preloaded = environment.get("LD_PRELOAD", "").split()
+        if library not in preloaded:
+            environment["LD_PRELOAD"] = " ".join([library] + preloaded)
+    return environment
 
 
 class Environment:
@@ -60,7 +84,7 @@ def run(deck, name, folder):
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=process_environment(),
                                 stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0:

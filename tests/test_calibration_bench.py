@@ -94,8 +94,9 @@ def test_run_covers_a_lock_two_codes_below_the_search():
 
 
 def test_run_without_a_flip_goes_the_whole_way():
-    assert calibration_bench.stop_time(-1) == pytest.approx(204e-6)
-    assert calibration_bench.stop_time(1) == pytest.approx(204e-6)
+    assert calibration_bench.stop_time(-1) == pytest.approx(196e-6)
+    assert calibration_bench.stop_time(1) == pytest.approx(196e-6)
+    assert calibration_bench.stop_time(2) == pytest.approx(196e-6)
 
 
 def test_run_ends_after_the_slowest_lock_at_a_high_flip():

@@ -1,5 +1,6 @@
 import pytest
 
+from hagstone import ngspice
 from hagstone.ngspice import Environment, SimulationError
 
 
@@ -34,3 +35,21 @@ def test_missing_netlist_fails(signoff_run, tmp_path):
     (tmp_path / "netlist.spice").unlink()
     with pytest.raises(SimulationError):
         Environment()
+
+
+def test_allocator_is_installed():
+    assert ngspice.allocator() is not None, "libjemalloc2 is not installed"
+
+
+def test_allocator_preloaded_once(monkeypatch):
+    monkeypatch.setattr(ngspice, "allocator", lambda: "libjemalloc.so.2")
+    monkeypatch.setenv("LD_PRELOAD", "libother.so")
+    assert ngspice.process_environment()["LD_PRELOAD"] == "libjemalloc.so.2 libother.so"
+    monkeypatch.setenv("LD_PRELOAD", "libjemalloc.so.2")
+    assert ngspice.process_environment()["LD_PRELOAD"] == "libjemalloc.so.2"
+
+
+def test_no_allocator_leaves_preload_alone(monkeypatch):
+    monkeypatch.setattr(ngspice, "allocator", lambda: None)
+    monkeypatch.delenv("LD_PRELOAD", raising=False)
+    assert "LD_PRELOAD" not in ngspice.process_environment()
