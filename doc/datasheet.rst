@@ -281,8 +281,7 @@ sram_row extracted from its layout inside a macro whose other blocks are
 schematic; "schematic" means every block is. A blank cell is a corner at which
 the row is not run. The canary limit at ss (302.9 mV, missed) is the locked
 row not met; signoff/pending lists it with the calibration's slow canary
-flip, the canary at the crossings, VDDL's ripple under 10 MHz accesses and
-the CI budget.
+flip, the canary at the crossings and VDDL's ripple under 10 MHz accesses.
 
 .. list-table::
    :header-rows: 1

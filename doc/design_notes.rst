@@ -402,21 +402,16 @@ Canary VCELL kicked by the bitlines (open)
 CPU time of the benches
 -----------------------
 
-The CPU time of the same benches depends on the machine as much as on the
-benches. The whole ``.ci/run`` of commit c804cfb in a clean clone took 120.4
-CPU minutes (118.1 user, 2.3 system) and 1302 s of wall time on an 8-core
-AMD EPYC virtual machine, where the runs of 838b907 and 8874c16, with the
-same benches, had taken 254.9 and 273.0 CPU minutes on the machine of the
-earlier runs. One copy of the function bench at tt took 12.1 CPU minutes on
-the later machine (``signoff sim signoff/sram.toml function --corner tt``
-under ``/usr/bin/time`` with one other simulation beside it), against 27.7
-to 29.4 minutes on the earlier one. Six copies of the first 0.6 us of the
-function pattern run side by side on the later machine took 25.2 to 28.7 s
-of user time each, against 25.6 s for one copy alone, so running six
-simulations at once adds about 5%.
+The whole ``.ci/run`` of commit e9beb7f in a clean clone took 103.5 CPU
+minutes (99.3 user, 4.1 system) and 1157 s of wall time on an 8-core AMD
+EPYC virtual machine. The CPU reference deck of the tool notes took 60.2 to
+60.3 s of user time there (three copies at once on a quiet machine) against
+65.8 s on the review's machine, so the same run would take about 113 CPU
+minutes there. Every ngspice run of a command bench preloads jemalloc (see
+"Memory allocator" below).
 
-Each run's wall time in the c804cfb run (six single-threaded simulations at
-a time, so close to each run's CPU time; from the times of its files under
+Each run's wall time in that run (six single-threaded simulations at a
+time, so close to each run's CPU time; from the times of its files under
 build/signoff/sram/spec):
 
 .. list-table::
@@ -427,172 +422,113 @@ build/signoff/sram/spec):
      - Runs in CI
      - In CI
    * - function
-     - 11.8 to 12.7 min
+     - 9.0 min at ff to 9.8 min at fs
      - 5
-     - 61.4 min
+     - 47.2 min
    * - calibration
-     - 4.6 min at fs to 7.5 min at tt
+     - 4.3 min at fs to 6.7 min at tt
      - 5
-     - 30.9 min
+     - 29.2 min
+   * - model
+     - 1.1 min at ff to 2.6 min at fs
+     - 5
+     - 9.0 min
    * - hold_margin, nominal and two mismatch samples
-     - 0.34 to 0.63 min a run
+     - 0.31 to 0.58 min a run
      - 15
-     - 7.1 min
-   * - model, transient block runs (before the operating points)
-     - 1.3 to 2.1 min
-     - 5
-     - 8.3 min
+     - 6.9 min
    * - read_access
-     - 4.1 min at ss
+     - 2.3 min at ss
      - 1
-     - 4.1 min
+     - 2.3 min
    * - sense_offset
-     - 0.05 min a sample
+     - 0.06 min a sample
      - 30
-     - 1.6 min
+     - 1.8 min
    * - supply_current
-     - 1.5 min
+     - 1.2 min
      - 1
-     - 1.5 min
-   * - row_edges
-     - 0.17 to 0.18 min
-     - 5
-     - 0.9 min
+     - 1.2 min
    * - controller_flow, controller
-     - 0.8 and 0.1 min
+     - 1.0 and 0.1 min
      - 1 each
-     - 0.9 min
+     - 1.2 min
+   * - row_edges
+     - 0.17 to 0.24 min
+     - 5
+     - 1.0 min
    * - leakage
-     - 0.65 min at ff
+     - 0.56 min at ff
      - 1
-     - 0.65 min
+     - 0.56 min
    * - generator_loop
      - under 0.1 min
      - 5
      - under 0.1 min
    * - three planted faults
-     - 96 s of wall time for the three
+     - 75 s of wall time for the three
      - 1
      - about 2 min
 
-The model bench with its operating points took 3.1, 5.6, 2.5, 2.6 and 4.6
-CPU minutes at tt, ss, ff, sf and fs, run as five ``signoff sim`` at once
-(user and system time under ``/usr/bin/time``).
+Memory allocator
+   A macro deck holds about 3 GB, because every kit device gets its own copy
+   of its model's bins when the subcircuit is expanded. A chain of 4,000 kit
+   devices under the sign-off header took 3.7 GB, and its matrix load cost
+   1.3, 1.7 and 3.0 us a device and Newton iteration for chains of 250,
+   1,000 and 4,000 devices, so the larger decks spend most of their time
+   waiting on memory. With jemalloc preloaded in place of glibc's allocator
+   the first 0.8 us of the function pattern at tt took 29.8 s of user time
+   against 46.5 s, and the first 30 us of the calibration deck 45.5 s against
+   62.4 s, with the same iterations and byte-identical output files (cmp).
+   One corner of each command bench under ``signoff sim`` (with other runs
+   beside it) went from 835.6 to 545.9 s for function at tt, 491.3 to 348.3 s
+   for calibration at tt, 268.2 to 142.3 s for read_access at ss, 101.6 to
+   70.3 s for supply_current, 125.0 to 104.7 s for hold_margin at tt (three
+   runs), 38.8 to 30.0 s for leakage at ff, and 150.8 to 86.1 s for model
+   at tt together with its single settling (below), each printing the same
+   figures. hagstone/ngspice.py preloads it wherever it is installed,
+   ``.ci/run`` installs libjemalloc2, and a test fails when it is missing.
+   The decks that signoff runs itself (row_edges, sense_offset,
+   generator_loop) are small and run without it.
 
-In the next clean run, of a29eb49, with the model's operating points, the
-same times were: function 14.0 to 15.5 minutes a corner (73.7 in all),
-calibration 5.3 to 8.1 (35.8), model 2.0 to 5.2 (15.8), hold_margin 8.4 in
-all, read_access 5.5, supply_current 1.7, row_edges 1.7 and sense_offset 1.8
-in all, and the three faults 137 s of wall time; the whole run took 150.4
-CPU minutes.
+Levers that did not pay
+   Measured on the first 0.8 to 1.3 us of the function pattern at tt, one
+   core a run:
 
-On the earlier machine the figures below came from one ``signoff run
-signoff/sram.toml -j 6`` of the whole configuration in a clean clone, with the drawn row extracted into
-every macro bench, while two other simulations ran beside it. Each run is
-one ngspice thread, so its wall time is close to its CPU time. The whole run
-took 53 minutes of wall time and 288 CPU minutes (17,035 s user and 226 s
-system under ``/usr/bin/time``). signoff/row.toml took 43 CPU seconds.
+   - A maximum step of 5, 10 or 40 ns in place of 20 ns changed the CPU time
+     by 5% or less.
+   - itl4 at 20 or 40 gave the same iterations and time points as at 10: the
+     17 to 20% of rejected time points are rejected on truncation error, not
+     on Newton iterations.
+   - The extracted row's 555 capacitors a row cost about 3 ms of each 10 ms
+     iteration, but leaving out the 249 under 0.1 fF (1.2% of the row's
+     capacitance) saved nothing. They stay, as signoff extracts them.
+   - A 1 ns edge on the calibration clock's source in place of 100 ps took
+     13% more CPU time over the first 30 us.
+   - Six copies of the function deck at once took 9% more CPU time each than
+     one copy alone, so the parallel runs of ``make signoff`` add a little.
 
-.. list-table::
-   :header-rows: 1
+   The model bench's array run now settles once for both of its operating
+   points, and the calibration run ends four cycles after the lock at code 0
+   when the search finds no flip, at 196 us instead of 204 us.
 
-   * - Bench
-     - One corner
-     - Runs in CI
-     - In CI
-   * - function (search, 70-cycle pattern, 6-cycle repeat at reltol 1e-4)
-     - 27.7 to 29.4 min
-     - 5
-     - 145 min
-   * - calibration, run ends four cycles after the lock
-     - 14.2 min at fs (102 cycles) to 22.9 min at ss (190 cycles)
-     - 5
-     - 99 min
-   * - hold_margin, nominal and two mismatch samples
-     - 1.2 to 2.5 min a run
-     - 15
-     - 27 min
-   * - read_access, codes 0 and 15, reltol 1e-4
-     - 6.5 min for code 0 alone at ss (3.0 GB resident)
-     - 1
-     - about 13 min
-   * - supply_current, 10 cycles
-     - 3.2 min
-     - 1
-     - 3.2 min
-   * - leakage (search and two gmin runs)
-     - 1.6 min
-     - 1
-     - 1.6 min
-   * - model (search, butterflies, block decks, array at two gmins)
-     - 3.3 to 5.2 min (``signoff sim``, three other runs beside it)
-     - 5
-     - about 20 min
-   * - sense_offset, 30 samples at tt
-     - 0.1 min a sample
-     - 30
-     - 3 min
-   * - row_edges, both rows, codes 15 and 0
-     - 0.5 to 0.6 min
-     - 5
-     - 3 min
-   * - generator_loop
-     - under 0.1 min
-     - 5
-     - 0.2 min
-
-function's pattern takes 6,644 time points at about 157 ms each, against
-91 ms with the schematic row. calibration's controller deck takes 18,920 time
-points at tt, about 4 Newton iterations a point, and 11 ms of device
-evaluation an iteration (``rusage`` over its first 5 us). A run of its first
-20 us took the same time with the schematic row in place of the extracted
-one and with ngspice's default gmin and abstol, so neither the extraction nor
-the tolerances set its cost.
-
-CI over its budget (open)
-   On the earlier machine the whole of CI took about 290 CPU minutes against
-   150, and would have needed
-   about 145 minutes on a 2-core machine, more than CI's 120. The last whole
-   ``.ci/run`` in a clean clone, with the model bench and its fault added
-   and bypass in the calibration deck, took 254.9 CPU minutes (252.2 user,
-   2.7 system) and 2788 s of wall time on 8 cores, so about 128 minutes on
-   two cores. The next, with the same benches, took 273.0 CPU minutes and
-   3057 s. Attempts, each
-   kept: bypass and a 20 ns maximum step on the macro decks (function 1.32
-   times faster); hold_margin split into a canary deck at every code and a
-   cell deck at four codes (2.1 times), then each sweep ended 0.16 V above its
-   code's VDDL (7.5 to 3.8 CPU minutes at tt for three runs, figures
-   unchanged); leakage on one even, one odd and the canary row (from over 20
-   minutes to 1.6); calibration ending four cycles after the lock. function
-   and calibration alone take 244 minutes. Two more levers were then
-   measured on the calibration deck. Bypass left the lock, the lock cycles
-   and the flip code unchanged at ff (code 7, 135 cycles) and fs (code 10,
-   102 cycles) and took the runs to 13.6 and 12.2 CPU minutes with three
-   other simulations beside them (``signoff sim signoff/sram.toml calibration
-   --corner ff`` and ``fs``), so it is used. Holding the clock of every input
-   register but CEN's (a trial of gating them in idle cycles) cut the time
-   points of the first 12 us by only 6%, because most points follow the
-   clock edges' breakpoints whatever moves after them, so it was not taken
-   further. Gear integration added 39% more time points and a reltol of
-   3e-3 would loosen a figure that must be settled, so neither is used.
-   Fewer simulations at once would save little. Four copies of the first
-   0.8 us of the function pattern, run side by side with two other
-   simulations, each took 16% more CPU time than one copy on a quiet
-   machine, so ``-j 4`` in place of ``-j 6`` would save well under a tenth
-   of the total.
-   On the later machine the same benches took 120.4 CPU minutes (see "CPU
-   time of the benches" above), and the next run, with the model's operating
-   points, 150.4 CPU minutes (147.0 user, 3.4 system) and 1739 s of wall
-   time: the model bench rose from 8.3 to 15.8 minutes, and function and
-   calibration took 73.7 and 35.8 minutes against 61.4 and 30.9 with the
-   same decks, so the machine's speed moves the total by a fifth from run to
-   run. Two CI runs elsewhere, of c804cfb and of an earlier commit, took 2868
-   and 2970 s of wall time, as the earlier machine did, so there the total is
-   likely near its 255 to 277 minutes. Function and calibration, at 92 to
-   110 minutes, are the whole budget by themselves; their cost is the time
-   points of a 22,048-equation deck (three body nodes a device in the kit's
-   models) at about 4.6 Newton iterations a point (function's first 0.6 us,
-   ``rusage all``), so the budget stays open.
+Earlier runs
+   Before the allocator the same benches took 120.4 CPU minutes (c804cfb) and
+   150.4 (a29eb49) on 8-core AMD EPYC virtual machines like the one above,
+   and 158.9 on the review's machine (6725230). Function took 61 and 74
+   minutes in the first two, calibration 31 and 36. On an earlier
+   machine they took 254.9 to 288 CPU minutes, about 2788 to 3057 s of wall
+   time. Kept from that time: bypass and a 20 ns maximum step on the macro
+   decks (function 1.32 times faster), hold_margin split into a canary deck
+   at every code and a cell deck at four codes with each sweep ending 0.16 V
+   above its code's VDDL (2.1 times, figures unchanged), leakage on one even,
+   one odd and the canary row with ``.ic`` on q (from over 20 minutes to
+   1.6), bypass in the calibration deck (lock, lock cycles and flip code
+   unchanged at ff and fs), and the calibration run ending four cycles after
+   the lock. Holding the clock of every input register but CEN's cut the
+   time points of the first 12 us of calibration by only 6%, and gear
+   integration or a reltol of 3e-3 would loosen figures that must be
+   settled, so none of these is used.
 
 Memory of the macro decks
    The read_access deck holds 3.0 GB, and function about as much. In the run
@@ -1210,7 +1146,11 @@ Cold corners not settled
    array's figure has settled now cuts gmin tenfold instead of raising it: at
    0 C gmin's share of the array's 5.6 pA is about 0.2%, so ten times gmin
    moved it by 2% however well it had settled, and with gmin cut to 1e-18 it
-   moves by 0.15%.
+   moves by 0.15%. Both operating points of the array now start from one
+   settling run at the bench's gmin, since the settling only gives them their
+   starting levels; the second settling had cost 22 CPU seconds at tt, and
+   the figures at tt and ss came out as before (0.0055868 nA with gmin cut at
+   ss, against 0.0055867).
 
 Hold margin extrapolated from two codes
    Mean and sigma of the butterflies at codes 6 and 12 were drawn straight

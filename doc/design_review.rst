@@ -196,12 +196,14 @@ Review of the first cut
        leakage bench on one even, one odd and the canary row with ``.ic`` on
        q, and the calibration run ending four cycles after the lock. Bypass
        was then added to the calibration deck, where it kept the lock at ff
-       and fs.
+       and fs. Every ngspice run of a command bench now preloads jemalloc.
      - ``.ci/run`` prints its CPU total beside its wall time. Each bench's
-       CPU time at one corner is in the design notes. The last clean run took
-       150.4 CPU-minutes on an 8-core machine and the one before 120.4; the
-       same benches had taken 254.9 to 276.5 on the machine of the earlier
-       runs. The budget stays open in signoff/pending.
+       CPU time at one corner is in the design notes. Before the allocator
+       the clean runs took 120.4 to 158.9 CPU-minutes on 8-core machines.
+       With ngspice's runs under jemalloc (a third less CPU time on the
+       macro decks, with the same figures), the clean run of e9beb7f took
+       103.5 CPU-minutes and 1157 s of wall time, about 113 minutes on the
+       machine of the review by the CPU reference deck.
    * - 19
      - The wordline lead and other timing figures moved by tens of millivolts
        between reltol 1e-3 and 1e-4.

@@ -77,13 +77,15 @@ sf the canary also does not flip within the controller's wait, so the
 calibration locks at code 0 there, where the worst cell still holds. VDDL
 moves by 28 to 47 mV on average under 10 MHz accesses against 10 mV. These
 are listed in signoff/pending, and doc/design_notes.rst records the attempts.
-The whole of CI took 150.4 CPU minutes and 1739 s of wall time on 8 cores in
-its last clean run, against a budget of 150, and 120.4 minutes in the run
-before it, whose model bench had no operating points; the same benches
-vary by about a fifth from run to run, and took 254.9 to 276.5 CPU minutes on
-the machine of the earlier runs, so the budget stays in signoff/pending. The stretch
-rows are missed at read access (4 ns) and canary gap (60 mV, 160 to 377 mV
-nominal), and met at leakage cut (50%).
+The stretch rows are missed at read access (4 ns) and canary gap (60 mV, 160
+to 377 mV nominal), and met at leakage cut (50%).
+
+The whole of CI took 103.5 CPU minutes and 1157 s of wall time on 8 cores in
+its last clean run (e9beb7f), against a budget of 150. By the CPU reference
+deck in doc/design_notes.rst that machine is about 9% faster than the one
+on which the budget was set, where the run would take about 113 minutes.
+ngspice runs with jemalloc preloaded, which cut the macro decks' CPU time by
+about a third with the same results; `.ci/run` installs it.
 
 The shortest bench of each block was also run at four crossings of supply,
 temperature, process and passives, and hold_margin with VREF at 1.17 and
@@ -104,7 +106,8 @@ simulates its extracted netlist.
 signoff, the project's sign-off tool, is needed. Only a run whose last line is
 SIGNOFF PASS is signed off. ngspice, Icarus Verilog, Magic, Netgen, KLayout,
 OpenROAD and Yosys, OpenROAD-flow-scripts under $FLOW_HOME and the SKY130 kit
-under $PDK_ROOT are needed as well.
+under $PDK_ROOT are needed as well, and jemalloc (Debian's libjemalloc2),
+which the benches preload into ngspice.
 
 | Command | What it does |
 |---|---|
