@@ -475,8 +475,8 @@ Memory allocator
    of its model's bins when the subcircuit is expanded. A chain of 4,000 kit
    devices under the sign-off header took 3.7 GB, and its matrix load cost
    1.3, 1.7 and 3.0 us a device and Newton iteration for chains of 250,
-   1,000 and 4,000 devices, so the larger decks spend most of their time
-   waiting on memory. With jemalloc preloaded in place of glibc's allocator
+   1,000 and 4,000 devices, which points to memory access, not arithmetic,
+   setting the cost of the larger decks. With jemalloc preloaded in place of glibc's allocator
    the first 0.8 us of the function pattern at tt took 29.8 s of user time
    against 46.5 s, and the first 30 us of the calibration deck 45.5 s against
    62.4 s, with the same iterations and byte-identical output files (cmp).
