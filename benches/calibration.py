@@ -8,10 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hagstone import canary, ngspice, stimulus  # noqa: E402
+from hagstone import calibration, canary, ngspice, stimulus  # noqa: E402
 from hagstone.table import read_table  # noqa: E402
 
-FIGURES = ("lock_cycles", "locked", "cal_error", "locked_code", "flip_code", "vddl_locked")
+FIGURES = ("lock_cycles", "locked", "cal_error", "locked_code", "flip_code", "vddl_locked", "vddl_lowest")
 PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
 CYCLES = 204
@@ -84,12 +84,14 @@ def main():
     for name in ("lock_cycles", "locked", "cal_error", "locked_code", "flip_code"):
         print(f"{name} = {int(round(figures[name]))}")
     print(f"vddl_locked_v = {figures['vddl_locked']:.4f}")
+    code = int(round(figures["locked_code"]))
+    level = calibration.code_volts(code) * environment.vref / 1.2
+    print(f"vddl_low_mv = {(figures['vddl_lowest'] - level) * 1e3:.2f}")
     print(f"access_requests = {requests}")
     print(f"access_windows = {windows}")
     if requests != windows:
         raise ngspice.SimulationError(f"calibration: {windows} access windows against {requests} requests")
 
-    code = int(round(figures["locked_code"]))
     print(f"search_locked_code = {search['locked_code']}")
     print(f"search_flip_code = {search['flip_code']}")
     print(f"code_mismatch = {abs(code - search['locked_code'])}")

@@ -79,8 +79,13 @@ Rmcode1 m_code1 vss 100k
 Rmcode0 m_code0 vss 100k
 
 * control and decoder
-Xcontrol clk cen we canary a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 wla ra0 ra1 ra2 ra3 rcanary rdin0 rdin1 rdin2 rdin3 rdin4 rdin5 rdin6 rdin7 rdin8 rdin9 rdin10 rdin11 rdin12 rdin13 rdin14 rdin15 en pre_b wen saen vddh vss control
-Xdecoder ra0 ra1 ra2 ra3 rcanary en dec_b0 dec_b1 dec_b2 dec_b3 dec_b4 dec_b5 dec_b6 dec_b7 dec_b8 dec_b9 dec_b10 dec_b11 dec_b12 dec_b13 dec_b14 dec_b15 dec_bc vddh vss decoder
+Xcontrol clk cen we canary cal ret code0 code1 code2 code3 a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 wla ra0 ra1 ra2 ra3 rcanary rdin0 rdin1 rdin2 rdin3 rdin4 rdin5 rdin6 rdin7 rdin8 rdin9 rdin10 rdin11 rdin12 rdin13 rdin14 rdin15 en pre_b wen saen rm rbias vddh vss control
+Xswitch rm vddr vddh vss power_switch
+
+* RET high from power-up: the macro ignores it while CAL is high and enters
+* retention once the controller has locked.
+Rret ret vddh 10k
+Xdecoder ra0 ra1 ra2 ra3 rcanary en dec_b0 dec_b1 dec_b2 dec_b3 dec_b4 dec_b5 dec_b6 dec_b7 dec_b8 dec_b9 dec_b10 dec_b11 dec_b12 dec_b13 dec_b14 dec_b15 dec_bc vddh vddr vss decoder
 
 * unused row selects, one gate load each
 Cdec1 dec_b1 vss 2f
@@ -100,110 +105,110 @@ Cdec14 dec_b14 vss 2f
 Cdec15 dec_b15 vss 2f
 
 * canary row and row 0
-Xrow0 dec_b0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl vss sram_row
-Xcanary dec_bc cal bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl vss canary_row
+Xrow0 dec_b0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddr vddl vss sram_row
+Xcanary dec_bc cal bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddr vddl vss canary_row
 Cwla wla vss 15f
 
 * columns
 Xprecharge0 bl0 blb0 pre_b vddh precharge
 Xwrite0 bl0 blb0 rdin0 wen vddh vss write_driver
-Xsense0 bl0 blb0 saen dout0 vddh vss sense_amp
+Xsense0 bl0 blb0 saen dout0 vddh vddr vss sense_amp
 Cbl0 bl0 vss 10f
 Cblb0 blb0 vss 10f
 Cdout0 dout0 vss 15f
 Xprecharge1 bl1 blb1 pre_b vddh precharge
 Xwrite1 bl1 blb1 rdin1 wen vddh vss write_driver
-Xsense1 bl1 blb1 saen dout1 vddh vss sense_amp
+Xsense1 bl1 blb1 saen dout1 vddh vddr vss sense_amp
 Cbl1 bl1 vss 10f
 Cblb1 blb1 vss 10f
 Cdout1 dout1 vss 15f
 Xprecharge2 bl2 blb2 pre_b vddh precharge
 Xwrite2 bl2 blb2 rdin2 wen vddh vss write_driver
-Xsense2 bl2 blb2 saen dout2 vddh vss sense_amp
+Xsense2 bl2 blb2 saen dout2 vddh vddr vss sense_amp
 Cbl2 bl2 vss 10f
 Cblb2 blb2 vss 10f
 Cdout2 dout2 vss 15f
 Xprecharge3 bl3 blb3 pre_b vddh precharge
 Xwrite3 bl3 blb3 rdin3 wen vddh vss write_driver
-Xsense3 bl3 blb3 saen dout3 vddh vss sense_amp
+Xsense3 bl3 blb3 saen dout3 vddh vddr vss sense_amp
 Cbl3 bl3 vss 10f
 Cblb3 blb3 vss 10f
 Cdout3 dout3 vss 15f
 Xprecharge4 bl4 blb4 pre_b vddh precharge
 Xwrite4 bl4 blb4 rdin4 wen vddh vss write_driver
-Xsense4 bl4 blb4 saen dout4 vddh vss sense_amp
+Xsense4 bl4 blb4 saen dout4 vddh vddr vss sense_amp
 Cbl4 bl4 vss 10f
 Cblb4 blb4 vss 10f
 Cdout4 dout4 vss 15f
 Xprecharge5 bl5 blb5 pre_b vddh precharge
 Xwrite5 bl5 blb5 rdin5 wen vddh vss write_driver
-Xsense5 bl5 blb5 saen dout5 vddh vss sense_amp
+Xsense5 bl5 blb5 saen dout5 vddh vddr vss sense_amp
 Cbl5 bl5 vss 10f
 Cblb5 blb5 vss 10f
 Cdout5 dout5 vss 15f
 Xprecharge6 bl6 blb6 pre_b vddh precharge
 Xwrite6 bl6 blb6 rdin6 wen vddh vss write_driver
-Xsense6 bl6 blb6 saen dout6 vddh vss sense_amp
+Xsense6 bl6 blb6 saen dout6 vddh vddr vss sense_amp
 Cbl6 bl6 vss 10f
 Cblb6 blb6 vss 10f
 Cdout6 dout6 vss 15f
 Xprecharge7 bl7 blb7 pre_b vddh precharge
 Xwrite7 bl7 blb7 rdin7 wen vddh vss write_driver
-Xsense7 bl7 blb7 saen dout7 vddh vss sense_amp
+Xsense7 bl7 blb7 saen dout7 vddh vddr vss sense_amp
 Cbl7 bl7 vss 10f
 Cblb7 blb7 vss 10f
 Cdout7 dout7 vss 15f
 Xprecharge8 bl8 blb8 pre_b vddh precharge
 Xwrite8 bl8 blb8 rdin8 wen vddh vss write_driver
-Xsense8 bl8 blb8 saen dout8 vddh vss sense_amp
+Xsense8 bl8 blb8 saen dout8 vddh vddr vss sense_amp
 Cbl8 bl8 vss 10f
 Cblb8 blb8 vss 10f
 Cdout8 dout8 vss 15f
 Xprecharge9 bl9 blb9 pre_b vddh precharge
 Xwrite9 bl9 blb9 rdin9 wen vddh vss write_driver
-Xsense9 bl9 blb9 saen dout9 vddh vss sense_amp
+Xsense9 bl9 blb9 saen dout9 vddh vddr vss sense_amp
 Cbl9 bl9 vss 10f
 Cblb9 blb9 vss 10f
 Cdout9 dout9 vss 15f
 Xprecharge10 bl10 blb10 pre_b vddh precharge
 Xwrite10 bl10 blb10 rdin10 wen vddh vss write_driver
-Xsense10 bl10 blb10 saen dout10 vddh vss sense_amp
+Xsense10 bl10 blb10 saen dout10 vddh vddr vss sense_amp
 Cbl10 bl10 vss 10f
 Cblb10 blb10 vss 10f
 Cdout10 dout10 vss 15f
 Xprecharge11 bl11 blb11 pre_b vddh precharge
 Xwrite11 bl11 blb11 rdin11 wen vddh vss write_driver
-Xsense11 bl11 blb11 saen dout11 vddh vss sense_amp
+Xsense11 bl11 blb11 saen dout11 vddh vddr vss sense_amp
 Cbl11 bl11 vss 10f
 Cblb11 blb11 vss 10f
 Cdout11 dout11 vss 15f
 Xprecharge12 bl12 blb12 pre_b vddh precharge
 Xwrite12 bl12 blb12 rdin12 wen vddh vss write_driver
-Xsense12 bl12 blb12 saen dout12 vddh vss sense_amp
+Xsense12 bl12 blb12 saen dout12 vddh vddr vss sense_amp
 Cbl12 bl12 vss 10f
 Cblb12 blb12 vss 10f
 Cdout12 dout12 vss 15f
 Xprecharge13 bl13 blb13 pre_b vddh precharge
 Xwrite13 bl13 blb13 rdin13 wen vddh vss write_driver
-Xsense13 bl13 blb13 saen dout13 vddh vss sense_amp
+Xsense13 bl13 blb13 saen dout13 vddh vddr vss sense_amp
 Cbl13 bl13 vss 10f
 Cblb13 blb13 vss 10f
 Cdout13 dout13 vss 15f
 Xprecharge14 bl14 blb14 pre_b vddh precharge
 Xwrite14 bl14 blb14 rdin14 wen vddh vss write_driver
-Xsense14 bl14 blb14 saen dout14 vddh vss sense_amp
+Xsense14 bl14 blb14 saen dout14 vddh vddr vss sense_amp
 Cbl14 bl14 vss 10f
 Cblb14 blb14 vss 10f
 Cdout14 dout14 vss 15f
 Xprecharge15 bl15 blb15 pre_b vddh precharge
 Xwrite15 bl15 blb15 rdin15 wen vddh vss write_driver
-Xsense15 bl15 blb15 saen dout15 vddh vss sense_amp
+Xsense15 bl15 blb15 saen dout15 vddh vddr vss sense_amp
 Cbl15 bl15 vss 10f
 Cblb15 blb15 vss 10f
 Cdout15 dout15 vss 15f
 
 * VDDL generator
-Xgenerator vref code0 code1 code2 code3 vddl vddh vss vddl_gen
+Xgenerator vref code0 code1 code2 code3 rbias vddl vddh vss vddl_gen
 
 * cells start holding zero, since a symmetric cell is metastable at DC
 .ic v(xrow0.xcell0.q)=0 v(xrow0.xcell0.qb)=0.7
@@ -244,7 +249,7 @@ Xgenerator vref code0 code1 code2 code3 vddl vddh vss vddl_gen
 * Bypass left the lock, the lock cycles and the flip code unchanged at ff and fs, where the
 * canary flips, and saves a sixth of the run.
 .option klu gmin=1e-14 abstol=1e-13 bypass=1
-.save v(vddl) v(dout0) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_locked) v(m_error) v(m_flip) v(m_flip3) v(m_flip2) v(m_flip1) v(m_flip0) v(m_code3) v(m_code2) v(m_code1) v(m_code0) v(clk) v(cen) v(en) v(cal)
+.save v(vddl) v(dout0) v(vddr) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_locked) v(m_error) v(m_flip) v(m_flip3) v(m_flip2) v(m_flip1) v(m_flip0) v(m_code3) v(m_code2) v(m_code1) v(m_code0) v(clk) v(cen) v(en) v(cal)
 .tran 10n $STOP 0 500n
 
 * The bench ends the run a few cycles after the lock that its own canary search predicts, with
@@ -263,7 +268,9 @@ let seen = v(m_flip)[last] gt 0.5
 let flip_code = seen * (8 * (v(m_flip3)[last] gt 0.5) + 4 * (v(m_flip2)[last] gt 0.5) + 2 * (v(m_flip1)[last] gt 0.5) + (v(m_flip0)[last] gt 0.5) + 1) - 1
 let t_from = t_end - 2u
 meas tran vddl_locked avg v(vddl) from=$&t_from to=$&t_end
-print lock_cycles locked cal_error locked_code flip_code vddl_locked t_end
+let t_last = t_end - 1u
+meas tran vddl_lowest min v(vddl) from=$&t_last to=$&t_end
+print lock_cycles locked cal_error locked_code flip_code vddl_locked vddl_lowest t_end
 wrdata access v(clk) v(cen) v(en) v(cal)
 wrdata search v(vddl) v(xcanary.xcell0.q) v(xcanary.xcell0.qb) v(m_code3) v(m_code2) v(m_code1) v(m_code0) v(m_locked)
 .endc

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""hold_margin bench: canary butterflies at every code, then the ordinary cells at four codes."""
+"""hold_margin bench: the canary search, the canaries' static limits, then the ordinary cells at the lock."""
 import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from hagstone import ngspice  # noqa: E402
+from hagstone import canary, ngspice  # noqa: E402
 from hagstone.calibration import code_volts  # noqa: E402
 from hagstone.table import TableError  # noqa: E402
 
@@ -26,10 +26,11 @@ def sweep_end(code, vref=1.2):
     return math.ceil(round((code_volts(code) * vref / 1.2 + 0.16) / 0.02, 6)) * 0.02
 
 
-def deck(environment, halves, codes, title, gmin=1e-15, preamble=""):
+def deck(environment, halves, codes, title, gmin=1e-15, preamble="", retention=True):
     """Open-loop halves swept at each code, VDDL from the generator.
 
     preamble goes after the includes, for a bench that sets its own parameters.
+    The generator runs at its retention bias unless retention is False.
     """
     vdd = environment.vdd
     lines = [f"{title}\n", environment.includes(), preamble,
@@ -40,7 +41,8 @@ def deck(environment, halves, codes, title, gmin=1e-15, preamble=""):
     lines.append("\n* code bits through 1 kOhm\n")
     for bit in range(4):
         lines.append(f"Vcode{bit} code{bit}_source 0 0\nRcode{bit} code{bit}_source code{bit} 1k\n")
-    lines.append("Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen\n")
+    bias = "vddh" if retention else "0"
+    lines.append(f"Xgenerator vref code0 code1 code2 code3 {bias} vddl vddh 0 vddl_gen\n")
 
     lines.append("\n* halves with a common swept input, bitlines precharged, canary aid on\n")
     lines.append("Vx x_source 0 0\nRx x_source x 1k\n")
@@ -75,13 +77,14 @@ def cell_halves():
 def main():
     environment = ngspice.Environment()
     folder = environment.folder
+    search = canary.search(environment, folder / "search")
     ngspice.run(deck(environment, canary_halves(), range(post.CODES), "hold margin, canary cells at every code"),
                 "canary", folder / "canary")
-    canary = post.canary_figures(folder / "canary")
-    codes = post.cell_codes(canary["locked_code"])
+    static = post.canary_figures(folder / "canary")
+    codes = post.cell_codes(search["locked_code"])
     ngspice.run(deck(environment, cell_halves(), codes, "hold margin, ordinary cells at codes 0, 1 and the lock"),
                 "cells", folder / "cells")
-    post.report(canary, post.cell_figures(folder / "cells", codes, canary["locked_code"]))
+    post.report(search, static, post.cell_figures(folder / "cells", codes, search["locked_code"]))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,8 @@
-"""Canary search and butterfly arithmetic of the hold_margin bench."""
+"""Canary limits and butterfly arithmetic of the hold_margin bench.
+
+The lock is the transient search's, the one the controller reaches. The
+canaries' static limits give the static lock, printed beside it.
+"""
 import math
 import os
 import sys
@@ -8,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from hagstone import canary as search_deck  # noqa: E402
 from hagstone.butterfly import hold_limit, hold_margin, lobes  # noqa: E402
 from hagstone.table import TableError, read_table  # noqa: E402
 
@@ -88,13 +93,16 @@ def cell_figures(folder, codes, locked):
             "snm_code0": margins[:, codes.index(0)].min(), "limit": max(limits)}
 
 
-def report(canary, cells):
+def report(search, canary, cells):
     print(f"snm_mv = {1000 * cells['snm']:.1f}")
     print(f"snm_code0_mv = {1000 * cells['snm_code0']:.1f}")
-    print(f"locked_code = {canary['locked_code']}")
-    print(f"flip_code = {canary['flip_code']}")
-    print(f"no_flip = {canary['no_flip']}")
-    print(f"cal_error = {canary['cal_error']}")
+    print(f"locked_code = {search['locked_code']}")
+    print(f"flip_code = {search['flip_code']}")
+    print(f"no_flip = {search['no_flip']}")
+    print(f"cal_error = {search['cal_error']}")
+    print(f"static_locked_code = {canary['locked_code']}")
+    print(f"static_flip_code = {canary['flip_code']}")
+    print(f"static_no_flip = {canary['no_flip']}")
     print(f"vddl_locked_mv = {1000 * cells['vddl_locked']:.1f}")
     print(f"canary_limit_mv = {1000 * canary['limit']:.1f}")
     print(f"canary_limit_low_mv = {1000 * canary['limit_low']:.1f}")
@@ -103,15 +111,16 @@ def report(canary, cells):
 
 
 def main(folder):
-    """Figures from a finished run folder holding canary/ and cells/."""
+    """Figures from a finished run folder holding search/, canary/ and cells/."""
     folder = Path(folder)
+    search = search_deck.figures(folder / "search")
     canary = canary_figures(folder / "canary")
-    codes = cell_codes(canary["locked_code"])
-    report(canary, cell_figures(folder / "cells", codes, canary["locked_code"]))
+    codes = cell_codes(search["locked_code"])
+    report(search, canary, cell_figures(folder / "cells", codes, search["locked_code"]))
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (TableError, ValueError, KeyError, OSError) as error:
+    except (TableError, ValueError, KeyError, OSError, RuntimeError) as error:
         sys.exit(f"hold_margin_post: {error}")

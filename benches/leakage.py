@@ -114,14 +114,14 @@ def dormant_deck(environment, code, gmin):
         rail = "vddh" if (code >> bit) & 1 else "0"
         text.append(f"Rcode{bit} {rail} code{bit} 10k\n")
     text.append("Vgenerator vddh vddh_generator 0\n")
-    text.append("Xgenerator vref code0 code1 code2 code3 vddl vddh_generator 0 vddl_gen\n")
+    text.append("Xgenerator vref code0 code1 code2 code3 0 vddl vddh_generator 0 vddl_gen\n")
     text.append("Rdeselect vddh dec_b 10k\nRprecharge 0 pre_b 10k\nRwla vddh wla 100k\n")
     for g in ("even", "odd"):
         text.append(f"\n* {g} row\n")
-        text.append(f"X{g} dec_b {bitlines(g)} wla vddh_{g} vddl_{g} 0 sram_row\n")
+        text.append(f"X{g} dec_b {bitlines(g)} wla vddh_{g} vddh_{g} vddl_{g} 0 sram_row\n")
         text.append(supplies(g, True))
     text.append("\n* canary row, calibration finished\n")
-    text.append(f"Xcanary dec_b cal {bitlines('canary')} wla vddh_canary vddl_canary 0 canary_row\n")
+    text.append(f"Xcanary dec_b cal {bitlines('canary')} wla vddh_canary vddh_canary vddl_canary 0 canary_row\n")
     text.append("Rcal 0 cal 10k\n")
     text.append(supplies("canary", True))
     drawn = macro.drawn_row(environment.netlist)

@@ -135,7 +135,7 @@ def generator(deck, tag, code, vref):
     deck.add(f"Vvref{tag} vref_source{tag} 0 {vref:g}", f"Rvref{tag} vref_source{tag} vref{tag} 1k")
     for bit in range(4):
         deck.add(f"Rcode{bit}{tag} {'vddh' if (code >> bit) & 1 else '0'} code{bit}{tag} 10k")
-    deck.add(f"Xgenerator{tag} vref{tag} code0{tag} code1{tag} code2{tag} code3{tag} vddl{tag} vddh 0 vddl_gen")
+    deck.add(f"Xgenerator{tag} vref{tag} code0{tag} code1{tag} code2{tag} code3{tag} 0 vddl{tag} vddh 0 vddl_gen")
 
 
 def bitlines(tag):
@@ -202,7 +202,7 @@ def block_deck(environment, code, gmin):
     generator(deck, tag, code, environment.vref)
     deck.save(f"vddl{tag}", f"v(vddl{tag})")
     deck.add(f"Rwla{tag} vddh wla{tag} 100k")
-    deck.add(f"Xrow{tag} dec_b {bitlines('_r' + tag)} wla{tag} vddh vddl_row{tag} 0 sram_row",
+    deck.add(f"Xrow{tag} dec_b {bitlines('_r' + tag)} wla{tag} vddh vddh vddl_row{tag} 0 sram_row",
              f"Vvddl_row{tag} vddl{tag} vddl_row{tag} 0")
     deck.save(f"vddl_row{tag}", f"i(vvddl_row{tag})")
     precharged(deck, "_r" + tag)
@@ -212,10 +212,10 @@ def block_deck(environment, code, gmin):
     # array: on bitlines of its own, the transient stopped on their source's
     # current (time step too small) at ss and fs. Its share is the
     # difference from the first row's bitlines.
-    deck.add(f"Xcanary{tag} dec_b cal {bitlines('_k' + tag)} wla{tag} vddh vddl_canary{tag} 0 canary_row",
+    deck.add(f"Xcanary{tag} dec_b cal {bitlines('_k' + tag)} wla{tag} vddh vddh vddl_canary{tag} 0 canary_row",
              f"Vvddl_canary{tag} vddl{tag} vddl_canary{tag} 0")
     deck.save(f"vddl_canary{tag}", f"i(vvddl_canary{tag})")
-    deck.add(f"Xmate{tag} dec_b {bitlines('_k' + tag)} wla{tag} vddh vddl{tag} 0 sram_row")
+    deck.add(f"Xmate{tag} dec_b {bitlines('_k' + tag)} wla{tag} vddh vddh vddl{tag} 0 sram_row")
     precharged(deck, "_k" + tag)
     headers(deck, f"xcanary{tag}", devices["canary"])
     cell_nodes(deck, f"xcanary{tag}", False, ONES, level)
@@ -302,10 +302,10 @@ def array_deck(environment, code, gmin):
     deck.save("from_vddl", "i(vvddl)")
     precharged(deck, "")
     for row in range(ROWS):
-        deck.add(f"Xrow{row} dec_b {bitlines('')} wla vddh vddl_array 0 sram_row")
+        deck.add(f"Xrow{row} dec_b {bitlines('')} wla vddh vddh vddl_array 0 sram_row")
         headers(deck, f"xrow{row}", devices["row"])
         cell_nodes(deck, f"xrow{row}", drawn, checkerboard(row), level)
-    deck.add(f"Xcanary dec_b cal {bitlines('')} wla vddh vddl_array 0 canary_row")
+    deck.add(f"Xcanary dec_b cal {bitlines('')} wla vddh vddh vddl_array 0 canary_row")
     headers(deck, "xcanary", devices["canary"])
     cell_nodes(deck, "xcanary", False, ONES, level)
     return deck, devices

@@ -16,7 +16,8 @@ Rcode0 code0_source code0 1k
 Rcode1 code1_source code1 1k
 Rcode2 code2_source code2 1k
 Rcode3 code3_source code3 1k
-Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen
+Xgenerator vref code0 code1 code2 code3 0 vddl vddh 0 vddl_gen
+Xswitch 0 vddr vddh 0 power_switch
 
 * access windows: row 5 from 20 to 40 ns, the canary row from 70 to 90 ns
 Vwindow window_in 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 70n {vdd} 70.1n 0 90n 0 90.1n {vdd})
@@ -27,7 +28,7 @@ Raddress0 vddh a0 10k
 Raddress1 0 a1 10k
 Raddress2 vddh a2 10k
 Raddress3 0 a3 10k
-Xdecoder a0 a1 a2 a3 canary_select en dec_b0 dec_b1 dec_b2 dec_b3 dec_b4 dec_b5 dec_b6 dec_b7 dec_b8 dec_b9 dec_b10 dec_b11 dec_b12 dec_b13 dec_b14 dec_b15 dec_bc vddh 0 decoder
+Xdecoder a0 a1 a2 a3 canary_select en dec_b0 dec_b1 dec_b2 dec_b3 dec_b4 dec_b5 dec_b6 dec_b7 dec_b8 dec_b9 dec_b10 dec_b11 dec_b12 dec_b13 dec_b14 dec_b15 dec_bc vddh vddr 0 decoder
 Cdec0 dec_b0 0 5f
 Cdec1 dec_b1 0 5f
 Cdec2 dec_b2 0 5f
@@ -45,8 +46,8 @@ Cdec14 dec_b14 0 5f
 Cdec15 dec_b15 0 5f
 
 * the rows under test on shared bitlines, calibration finished
-Xrow dec_b5 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl 0 sram_row
-Xcanary dec_bc cal bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl 0 canary_row
+Xrow dec_b5 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddr vddl 0 sram_row
+Xcanary dec_bc cal bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddr vddl 0 canary_row
 Rcal 0 cal 10k
 Rwla vddh wla 100k
 Cwla wla 0 15f

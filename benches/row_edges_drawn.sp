@@ -30,7 +30,9 @@ Vselect select_in 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)
 Xselect select_in 0 0 vddh vddh dec_b sky130_fd_sc_hd__inv_2
 
 * row under test
-Xrow dec_b bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddl 0 sram_row
+* VDDR is tied to VDDH. The power switch is a schematic cell, which this
+* bench may not hold; the macro's row_edges reads the row through it.
+Xrow dec_b bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wla vddh vddh vddl 0 sram_row
 Rwla vddh wla 100k
 Cwla wla 0 15f
 

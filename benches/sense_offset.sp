@@ -34,7 +34,7 @@ Iblb blb 0 PWL(0 0 1.5n 0 1.6n {diff > 0 ? cell_current : 0})
 Vsaen saen_src 0 PWL(0 {vdd} 2.25n {vdd} 2.35n 0)
 Xsaen_driver saen_src vss vss vddh vddh saen sky130_fd_sc_hd__inv_2
 
-Xsense bl blb saen dout vddh vss sense_amp
+Xsense bl blb saen dout vddh vddh vss sense_amp
 Cdout dout 0 15f
 
 .control

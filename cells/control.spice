@@ -1,5 +1,5 @@
 * Control: input registers, access window, sense enable, write and precharge
-.subckt control clk cen we canary a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 wla ra0 ra1 ra2 ra3 rcanary rdin0 rdin1 rdin2 rdin3 rdin4 rdin5 rdin6 rdin7 rdin8 rdin9 rdin10 rdin11 rdin12 rdin13 rdin14 rdin15 en pre_b wen saen vddh vss
+.subckt control clk cen we canary cal ret code0 code1 code2 code3 a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 wla ra0 ra1 ra2 ra3 rcanary rdin0 rdin1 rdin2 rdin3 rdin4 rdin5 rdin6 rdin7 rdin8 rdin9 rdin10 rdin11 rdin12 rdin13 rdin14 rdin15 en pre_b wen saen rm rbias vddh vss
 
 * input registers
 Xregcen clk cen vss vss vddh vddh rcen sky130_fd_sc_hd__dfxtp_1
@@ -51,4 +51,20 @@ Xwritebuf wen_gate vss vss vddh vddh wen sky130_fd_sc_hd__buf_8
 * precharge once the window is closed and every wordline is off
 Xprechargegate en wla vss vss vddh vddh pre_b_gate sky130_fd_sc_hd__nand2b_1
 Xprechargebuf pre_b_gate vss vss vddh vddh pre_b sky130_fd_sc_hd__buf_8
+
+* retention
+* The macro is idle when CEN is high at the pin and at the last clock edge
+* and every wordline is off, so entering retention never cuts an access
+* short, and CEN falling ends it at once. RET is ignored while CAL is high.
+* During the canary search (CAL high, code below 15) the idle macro runs
+* the generator at its retention bias, so the search sees the VDDL that
+* retention gives. Code 15's wait follows the power-up settling and stays at
+* the active bias.
+Xidle cen rcen wla vss vss vddh vddh idle sky130_fd_sc_hd__and3_1
+Xretok cal ret vss vss vddh vddh ret_ok sky130_fd_sc_hd__and2b_1
+Xcodetop code0 code1 code2 code3 vss vss vddh vddh code_top sky130_fd_sc_hd__and4_1
+Xsearch code_top cal vss vss vddh vddh searching sky130_fd_sc_hd__and2b_1
+Xrmgate idle ret_ok vss vss vddh vddh rm_gate sky130_fd_sc_hd__and2_1
+Xrmbuf rm_gate vss vss vddh vddh rm sky130_fd_sc_hd__buf_16
+Xbias ret_ok searching idle vss vss vddh vddh rbias sky130_fd_sc_hd__o21a_1
 .ends control

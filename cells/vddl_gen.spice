@@ -1,5 +1,5 @@
 * VDDL generator
-.subckt vddl_gen vref code0 code1 code2 code3 vddl vddh vss
+.subckt vddl_gen vref code0 code1 code2 code3 rbias vddl vddh vss
 Xdac vref code0 code1 code2 code3 tap vddh vss vddl_dac
 Xota tap vddl vddl vref vddh vss vddl_ota
 

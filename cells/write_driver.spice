@@ -2,7 +2,7 @@
 .subckt write_driver bl blb din wen vddh vss
 
 * data complement
-XPINV din_b din vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light gate load on din
+XPINV din_b din vddh vddh sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt, off whenever din is high, din settles long before the write
 XNINV din_b din vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of XPINV
 
 * pull-down stacks

@@ -104,6 +104,22 @@ VDDL rises under 10 MHz deselects (open)
    Bringing it under 10 mV needs less VCELL charge a deselect or a stronger
    output stage than the five-transistor OTA, and stays open.
 
+   On the complete macro the charge is larger than that scratch deck's. A
+   deselect returns about 0.34 pC: the VCELL wire and well hold about 90 fF,
+   and sixteen cell nodes high at VDDH hold about 8 fF each, all falling from
+   VDDH to VDDL. Into the 13.6 pF on VDDL (the 10 pF capacitor, the dormant
+   rows' VCELL and wells) that is a step of about 25 mV, and at 10 MHz the
+   generator must sink 3.4 uA on average. With the loop's output resistance
+   the mean rise is then Q f / gm, about 44 mV, and no tail within the
+   supply-current limit brings it near 10 mV. The function bench measured 27.7 to 47.3 mV
+   mean over the corners. Pulling VCELL towards VSS first would take away most
+   of that charge, but only with a stop between about 0.05 and 0.3 V above
+   VDDL at every code and supply. A device threshold puts the stop 0.4 to
+   0.7 V above VDDL and, at code 15 with 1.62 V, near VDDH, where it would
+   never fire. Only a stop level taken from a DAC tap above the selected one
+   could meet the row, and none is built. The rise is upward, so VDDL and the
+   dormant VCELLs never fall below their code's value.
+
 Column circuits
 ---------------
 

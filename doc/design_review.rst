@@ -300,3 +300,174 @@ under letters, since the numbers above follow the review of the plan.
      - The calibration bench runs its own canary search on the same corner.
      - Project rows on ``calibration.locked``, ``calibration.cal_error`` and
        ``calibration.code_mismatch``.
+
+Review of the complete macro
+----------------------------
+
+The complete macro was reviewed on a clean clone, with its netlists, records
+and single-corner schematic decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - ``hold_margin`` judged the cells at the static canary search's lock
+       (code 3 to 5 at tt), while the transient search and the controller
+       lock at code 0 there: 94.7 mV at the static lock against 40.3 mV at
+       code 0, worst sample at tt.
+     - serious
+     - ``hold_margin`` runs the transient canary search in the same run and
+       sample, and judges the 256 cells at its lock with the generator at its
+       retention bias. The static lock is printed beside it
+       (``static_locked_code``).
+     - ``hold_margin`` at every corner, nominal and two mismatch samples, and
+       ``tests/test_hold_margin.py`` with a search that never fails against a
+       static search that does.
+   * - 25
+     - ``hold_canary_flips`` judged the static search's ``no_flip`` and passed
+       while the transient search found no flip at tt, ss and sf.
+     - moderate
+     - ``hold_canary_flips`` judges the transient search, and
+       ``hold_canary_limit`` is judged on the mismatch samples as well as
+       nominal. Both stay unmet at some corners and carry ``out_of_reach``
+       with three recorded attempts each (design notes, "Canary").
+     - Project rows ``hold_canary_flips`` and ``hold_canary_limit`` at every
+       corner and sample, listed in signoff/pending.
+   * - 26
+     - With CEN high and the clock stopped the macro drew 13.1 to 23.6 uA, of
+       which the generator was 18.5 uA and the rows' logic 3.47 uA at ff,
+       around an array of 0.11 uA.
+     - serious
+     - Retention mode: RET, the generator's retention bias, and a power switch
+       on the rows', decoder's and sense amplifiers' gated pull-ups (findings
+       38 to 40).
+     - ``retention`` at every corner, with rows ``retention_current_ff``,
+       ``retention_current`` and the stretch row.
+   * - 27
+     - Each deselect returns about 0.34 pC to VDDL, so VDDL sits 35 to 50 mV
+       high under 10 MHz accesses whatever the OTA.
+     - moderate
+     - Not fixed. The rise is upward only. The design notes give the charge
+       analysis ("VDDL rises under 10 MHz deselects"); a stop taken from a
+       DAC tap is not built (finding 41).
+     - ``function`` and ``supply_current`` print the VDDL deviation;
+       ``vddl_ripple`` stays in signoff/pending.
+   * - 28
+     - The read wordline stays up for the whole CLK-high half, so every read
+       empties one bitline per column.
+     - serious
+     - Not yet.
+     - Not yet.
+   * - 29
+     - The wordline release is timed by a delay tuned on the canary row without
+       its wiring; ``row_vcell_settled`` reads 47.7 mV at sf against 50.
+     - moderate
+     - Not yet.
+     - ``row_edges`` at every corner (``vcell_gap_mv``).
+   * - 30
+     - Sizing comments that state loads and regions the netlist does not have.
+     - moderate
+     - Not yet.
+     - Not yet.
+   * - 31
+     - The model agrees with the transistors by construction: its block points
+       are the locks, at the ideal VDDL.
+     - moderate
+     - Not yet.
+     - Not yet.
+   * - 32
+     - Measurement inside ``row_edges.sp``, ``generator_loop.sp`` and
+       ``sense_offset.sp`` has no test.
+     - moderate
+     - Not yet. The new ``retention_row`` bench takes its worst in tested
+       Python (``hagstone.measure.worst``).
+     - Not yet.
+   * - 33
+     - A pending ``tool:`` row under which nothing failed.
+     - minor
+     - The row left signoff/pending; the README says which figures come from
+       the extracted row.
+     - The README.
+   * - 34
+     - The C-only extraction makes the row's wordline and VCELL one node each.
+     - minor
+     - Not yet.
+     - Not yet.
+   * - 35
+     - ``function``'s standby current was averaged just after the operating
+       point, before the macro had settled.
+     - minor
+     - The ``retention`` bench takes the whole macro's current from an
+       operating point started at the end of its transient, in retention and
+       in the active idle state.
+     - ``retention`` at every corner.
+   * - 36
+     - Read access of 5.90 ns at ss against 6 ns.
+     - moderate
+     - Not yet.
+     - ``read_access`` at ss.
+
+Review of the retention and access-cycle plan
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 37
+     - Ending the access window early to pulse the read wordline resets the
+       StrongARM before DOUT has moved.
+     - serious
+     - Not yet.
+     - Not yet.
+   * - 38
+     - A fixed 0.3 uA retention tail leaves VDDL about 28 mV low at ff.
+     - serious
+     - RETENTION_TAIL_FIX
+     - ``generator_loop`` prints the phase margin in both modes
+       (``generator_phase_margin_retention``), and ``retention`` prints
+       ``vddl_shift_mv`` at the lock (``retention_vddl``) at every corner.
+       ``calibration`` runs the canary's waits at the retention bias.
+   * - 39
+     - Mode changes that cut an access short or wake into random state.
+     - serious
+     - The control enters retention only when RET and CEN are high at the
+       pins, CEN was high at the last clock edge and the wordline-arrived
+       line is high, and leaves it as soon as RET or CEN falls. RET is
+       ignored while CAL is high. The input registers stay on VDDH. Every
+       gate on the switched supply holds a low output in a dormant row, so
+       waking changes no logic level.
+     - ``retention`` (RET rising one cycle after a write's edge, CEN falling
+       while RET is high, RET falling) and ``calibration`` with RET high from
+       power-up, at every corner.
+   * - 40
+     - hvt or longer devices on the read path would slow it, and the kit has
+       no nfet_01v8_hvt.
+     - serious
+     - A shared pfet_01v8_hvt power switch feeds the pull-ups of every row,
+       decoder and sense-amplifier gate whose output is low in a dormant row,
+       and pulls that supply to VSS in retention. Gates whose output is high
+       there (header gate, VDDL switch gate, wlb, DEC_B) stay on VDDH and
+       hold their levels. DOUT's driver and keeper pull-ups and the write
+       driver's data inverter are pfet_01v8_hvt.
+     - ``read_access`` at ss, ``retention_row`` (``retention_wordline``) at
+       every corner with the planted fault
+       ``tests/faults/wordline_hold_switched.patch``.
+   * - 41
+     - A deselect pull-down stopped by a device threshold cannot stop between
+       0.05 and 0.3 V above VDDL.
+     - serious
+     - No threshold-stopped pull-down is built. The ripple row stays unmet
+       with the analysis of finding 27.
+     - ``vddl_ripple`` in signoff/pending.

@@ -1,4 +1,6 @@
 """Canary search on the small deck: the canary row, its columns and the generator."""
+from pathlib import Path
+
 from . import calibration, ngspice, stimulus
 from .measure import value_at
 from .table import read_table
@@ -8,6 +10,7 @@ SETTLE = 13e-6
 STEP = 11e-6
 WAIT = 9e-6
 READ = 300e-9
+READ_CYCLE = 1e-6
 
 
 def step_start(step):
@@ -40,6 +43,21 @@ def access_points(vdd, starts, width):
     return points
 
 
+def bias_points(vdd, reads):
+    """PWL of the generator's retention bias: on in the waits below code 15, off around each read.
+
+    The macro's control raises it while CAL is high, the code is below 15 and
+    the macro is idle, so a read cycle and its wordline run at the active bias.
+    """
+    points = [(0.0, 0.0)]
+    high = step_start(1)
+    for read in reads[1:]:
+        points += [(high, 0.0), (high + stimulus.EDGE, vdd),
+                   (read - 100e-9, vdd), (read - 100e-9 + stimulus.EDGE, 0.0)]
+        high = read + READ_CYCLE
+    return points
+
+
 def deck(environment, gmin):
     vdd = environment.vdd
     bitlines = " ".join(f"bl{c} blb{c}" for c in range(COLUMNS))
@@ -55,7 +73,8 @@ def deck(environment, gmin):
     for bit in range(4):
         lines.append(stimulus.pwl(f"code{bit}", f"code{bit}_source", code_points(bit, vdd)))
         lines.append(f"Rcode{bit} code{bit}_source code{bit} 1k\n")
-    lines.append("Xgenerator vref code0 code1 code2 code3 vddl vddh 0 vddl_gen\n")
+    lines.append(stimulus.pwl("bias", "rbias", bias_points(vdd, reads)))
+    lines.append("Xgenerator vref code0 code1 code2 code3 rbias vddl vddh 0 vddl_gen\n")
 
     lines.append("\n* canary row select, one write and then a read a step\n")
     selects = [write_start] + reads
@@ -71,7 +90,7 @@ def deck(environment, gmin):
     lines.append("Rdin vddh din 10k\n")
     lines.append("Rcal vddh cal 10k\n")
 
-    lines.append(f"Xcanary dec_bc cal {bitlines} wla vddh vddl 0 canary_row\n")
+    lines.append(f"Xcanary dec_bc cal {bitlines} wla vddh vddh vddl 0 canary_row\n")
     lines.append("Rwla vddh wla 100k\nCwla wla 0 15f\n")
     for c in range(COLUMNS):
         lines.append(f"Xprecharge{c} bl{c} blb{c} pre_b vddh precharge\n")
@@ -117,7 +136,12 @@ def written(table):
 def search(environment, folder, gmin=1e-15):
     """Runs the search; returns the figures the benches print beside their own."""
     ngspice.run(deck(environment, gmin), "search", folder)
-    table = read_table(folder / "search.txt", names())
+    return figures(folder)
+
+
+def figures(folder):
+    """Lock and flip of a finished search run in folder."""
+    table = read_table(Path(folder) / "search.txt", names())
     if not written(table):
         raise ngspice.SimulationError("canary write failed in the search deck")
     failure = first_failure(table)

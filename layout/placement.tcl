@@ -5,7 +5,17 @@ set drop_half 0.14
 set kinds {p sky130_fd_pr__pfet_01v8 h sky130_fd_pr__pfet_01v8_hvt
            n sky130_fd_pr__nfet_01v8 l sky130_fd_pr__nfet_01v8_lvt}
 
+# Gated supplies are packed and given gaps after every other net, so that
+# moving a source onto one leaves the signal tracks where they were.
+set late_nets {vddr}
+
 proc units {value} { return [expr {round($value * 200)}] }
+
+proc late_last {nets} {
+  set early [lmap net $nets { if {$net in $::late_nets} continue; set net }]
+  set late [lmap net $nets { if {$net ni $::late_nets} continue; set net }]
+  return [concat $early $late]
+}
 
 proc paint_box {layer x0 y0 x1 y1} {
   box values [units $x0] [units $y0] [units $x1] [units $y1]
@@ -89,7 +99,7 @@ proc column_pins {columns left} {
 proc pack {spans} {
   set slots {}
   set place [dict create]
-  foreach net [lsort [dict keys $spans]] {
+  foreach net [late_last [lsort [dict keys $spans]]] {
     lassign [dict get $spans $net] x0 x1
     set index 0
     foreach used $slots {
@@ -153,6 +163,7 @@ proc draw_block {def columns well_net left_margin right_margin {straight {}}} {
   set ::width($def) $width
   set well_right [expr {$width - $right_margin}]
 
+  set joined [late_last $joined]
   set gap_of [dict create]
   foreach net $joined {
     set xs {}
@@ -321,7 +332,7 @@ proc row_wires {width} {
       if {![info exists ::wire_x($key)]} continue
       foreach x $::wire_x($key) { lappend xs [expr {$::origin($instance) + $x}] }
     }
-    if {$net in {vss vddh}} { lappend xs 0 $width }
+    if {$net in {vss vddh vddr}} { lappend xs 0 $width }
     set ::wire_end($net) [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
     paint_box metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] [expr {$y - 0.2}] $::wire_end($net) [expr {$y + 0.2}]
   }
@@ -357,7 +368,7 @@ proc port_location {net} {
     dec_b {return [track_location xfront dec_b middle]}
     vddl {return [track_location xfront vddl bottom]}
     wla {return [track_location xback wla bottom]}
-    vddh - vss {return [wire_location $net 0]}
+    vddh - vddr - vss {return [wire_location $net 0]}
   }
   error "no place for port $net"
 }
@@ -425,6 +436,7 @@ proc draw_line_block {def devices left_margin} {
   }
   set width $x
   set ::width($def) $width
+  set joined [late_last $joined]
   set gap_of [dict create]
   foreach net $joined {
     set xs {}

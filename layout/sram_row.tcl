@@ -8,16 +8,16 @@ source [file join $root layout/placement.tcl]
 # front circuit, one column a gate net: name type w l drain gate source.
 # The columns follow the signal, so each net's tracks stay short.
 set front {
-  {Mupp1 p 0.84 0.15 up dec_b vddh}      {Mupn1 n 0.84 0.15 up dec_b upmid}
-  {Mupp2 p 0.84 0.15 up vsvf vddh}       {Mupn2 n 0.84 0.15 upmid vsvf vss}
+  {Mupp1 p 0.84 0.15 up dec_b vddr}      {Mupn1 n 0.84 0.15 up dec_b upmid}
+  {Mupp2 p 0.84 0.15 up vsvf vddr}       {Mupn2 n 0.84 0.15 upmid vsvf vss}
   {Mlsp1 p 1.68 0.15 lsmid up vddh}      {Mlsn1 n 0.84 0.15 ls up vss}
   {Mlsp2 p 1.68 0.15 ls hgb lsmid}       {Mlsn2 n 0.84 0.15 ls hgb vss}
-  {Mlbp p 0.84 0.15 lsb ls vddh}         {Mlbn n 0.42 0.15 lsb ls vss}
+  {Mlbp p 0.84 0.15 lsb ls vddr}         {Mlbn n 0.42 0.15 lsb ls vss}
   {}                                     {Mvsw l 2 0.15 vcell ls vddl}
   {Mhgp2 p 0.84 0.15 hg lsb vddh}        {Mhgn2 n 1.68 0.15 hgmid lsb vss}
   {Mhgp1 p 0.84 0.15 hg up vddh}         {Mhgn1 n 1.68 0.15 hg up hgmid}
-  {Mhbp p 0.84 0.15 hgb hg vddh}         {Mhbn n 0.42 0.15 hgb hg vss}
-  {Mvsp p 0.84 0.15 vsel hg vddh}        {Mvsn n 0.42 0.15 vsel hg vss}
+  {Mhbp p 0.84 0.15 hgb hg vddr}         {Mhbn n 0.42 0.15 hgb hg vss}
+  {Mvsp p 0.84 0.15 vsel hg vddr}        {Mvsn n 0.42 0.15 vsel hg vss}
   {Mhdr0 h 2 0.15 vcell hg vddh}         {}
   {Mhdr1 h 2 0.15 vcell hg vddh}         {}
   {Mhdr2 h 2 0.15 vcell hg vddh}         {}
@@ -25,7 +25,7 @@ set front {
   {Mhdr4 h 2 0.15 vcell hg vddh}         {}
   {Mhdr5 h 2 0.15 vcell hg vddh}         {}
   {Mhdr6 h 2 0.15 vcell hg vddh}         {}
-  {Mselp p 0.84 0.15 sel dec_b vddh}     {Mseln n 0.42 0.15 sel dec_b vss}
+  {Mselp p 0.84 0.15 sel dec_b vddr}     {Mseln n 0.42 0.15 sel dec_b vss}
   {Mwbp1 p 0.84 0.15 wlb sel vddh}       {Mwbn1 n 0.84 0.15 wlb sel wbmid}
   {Mwbp2 p 0.84 0.15 wlb vwf vddh}       {Mwbn2 n 0.84 0.15 wbmid vwf vss}
   {Mwlp p 2 0.15 wl wlb vcell}           {Mwln n 1 0.15 wl wlb vss}
@@ -38,9 +38,9 @@ set front {
 # del2 are each a single track.
 set back {
   {Msp p 0.42 0.5 vsvf wl vddh}
-  {Mfp p 3.36 0.15 vwf del2 vddh above below}
+  {Mfp p 3.36 0.15 vwf del2 vddr above below}
   {Md2p p 0.84 0.15 del2 del1 vddh}
-  {Md1p h 1.68 0.15 del1 det vddh}
+  {Md1p h 1.68 0.15 del1 det vddr}
   {Mdp p 4 0.15 det vcell vddh}
   {Mdn n 0.84 0.5 det vsel vss}
   {Mcap n 2 4 vss del1 vss}
@@ -63,9 +63,11 @@ set cell {
 # the cells' own tracks are not: ground under the cells, the wordline just
 # above the access gates and VCELL over the pull-ups. The quiet VDDH wire
 # then shields VCELL from the feedback wires, which are 3 um apart above
-# the cells because met3 sidewalls couple strongly. A trial draw of the
-# cell gives its heights first.
-set ::row_y [dict create vss 0 wl 0 vcell 0 vddh 0 vsel 0 vwf 0 vsvf 0]
+# the cells because met3 sidewalls couple strongly. VDDR runs at the least
+# met3 spacing below VDDH, so that it couples to VDDH, which decouples it,
+# and adds little to VCELL or the select wire. A trial draw of the cell
+# gives its heights first.
+set ::row_y [dict create vss 0 wl 0 vcell 0 vddh 0 vddr 0 vsel 0 vwf 0 vsvf 0]
 draw_block sram_row_trial $cell vcell 0 0 wl
 set heights $::levels(sram_row_trial)
 set top [expr {[dict get $heights height] + 0.6}]
@@ -73,6 +75,7 @@ set ::row_y [dict create \
     vss [expr {[dict get $heights bottom] - 0.6}] \
     wl [expr {[dict get $heights middle] - 0.35}] \
     vcell [expr {[dict get $heights pdiff] - 0.4}] \
+    vddr [expr {$top - 0.7}] \
     vddh $top vsel [expr {$top + 3}] vwf [expr {$top + 6}] vsvf [expr {$top + 9}]]
 
 draw_block sram_row_front $front vddh 0 1.6
@@ -94,7 +97,7 @@ set row_height [tcl::mathfunc::max {*}[lmap def {sram_row_front sram_row_cell sr
 # ports and probe labels
 set ports {dec_b}
 for {set c 0} {$c < 16} {incr c} { lappend ports bl$c blb$c }
-lappend ports wla vddh vddl vss
+lappend ports wla vddh vddr vddl vss
 set index 1
 foreach name $ports {
   label_net $name [port_location $name] $index

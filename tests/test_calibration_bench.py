@@ -17,6 +17,7 @@ cal_error           =  0.000000e+00
 locked_code         =  1.000000e+01
 flip_code           =  8.000000e+00
 vddl_locked         =  5.670000e-01
+vddl_lowest         =  5.610000e-01
 """
 
 
@@ -25,6 +26,7 @@ def test_reads_known_figures():
     assert figures["lock_cycles"] == 190
     assert figures["locked_code"] == 10
     assert figures["flip_code"] == 8
+    assert figures["vddl_lowest"] == pytest.approx(0.561)
 
 
 def test_locked_is_not_read_from_locked_code():

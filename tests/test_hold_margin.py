@@ -9,6 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import hold_margin_post as post  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from hagstone import canary  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 X = np.arange(-0.2, 1.2001, 0.002)
 
@@ -85,16 +89,57 @@ def test_lock_code_not_simulated_fails(cases):
         post.cell_figures(folder, [0, 1], 6)
 
 
-def test_whole_folder_prints_the_gap(cases):
-    folder = cases / "hold_whole"
-    write_canaries(folder / "canary", canary_limits(False))
-    write_cells(folder / "cells", cell_limits(True), [0, 1, 5, 6])
+def write_search(folder, flip):
+    """A transient search table in which every canary holds its 1 until the step of code flip."""
+    folder.mkdir(parents=True, exist_ok=True)
+    times = np.arange(0.0, canary.step_start(16), 0.5e-6)
+    columns = [np.full(times.size, level(0))]
+    for _ in range(canary.COLUMNS):
+        failed = np.zeros(times.size, dtype=bool) if flip is None else times > canary.step_start(15 - flip)
+        columns += [np.where(failed, 0.0, 1.8), np.where(failed, 1.8, 0.0)]
+    rows = [" ".join(f"{t:.9g} {column[k]:.6g}" for column in columns) for k, t in enumerate(times)]
+    (folder / "search.txt").write_text("\n".join(rows) + "\n")
+
+
+def run_post(folder):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "hold_margin_post.py"), str(folder)],
                             capture_output=True, text=True)
+    return result
+
+
+def test_whole_folder_prints_the_gap(cases):
+    folder = cases / "hold_whole"
+    write_search(folder / "search", 4)
+    write_canaries(folder / "canary", canary_limits(False))
+    write_cells(folder / "cells", cell_limits(True), [0, 1, 5, 6])
+    result = run_post(folder)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["canary_gap_mv"]) == pytest.approx(151.5, abs=2)
     assert int(figures["locked_code"]) == 6
+    assert int(figures["static_locked_code"]) == 6
+
+
+def test_lock_is_the_transient_search_not_the_static_one(cases):
+    folder = cases / "hold_transient"
+    write_search(folder / "search", None)
+    write_canaries(folder / "canary", canary_limits(False))
+    write_cells(folder / "cells", cell_limits(True), [0, 1])
+    result = run_post(folder)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert int(figures["locked_code"]) == 0 and int(figures["no_flip"]) == 1
+    assert int(figures["static_locked_code"]) == 6 and int(figures["static_no_flip"]) == 0
+    assert float(figures["snm_mv"]) == pytest.approx(1000 * (level(0) - 0.2635), abs=3)
+
+
+def test_missing_search_fails(cases):
+    folder = cases / "hold_no_search"
+    write_canaries(folder / "canary", canary_limits(False))
+    write_cells(folder / "cells", cell_limits(True), [0, 1, 5, 6])
+    result = run_post(folder)
+    assert result.returncode != 0
+    assert "search" in result.stderr
 
 
 def test_canary_that_never_fails_locks_at_code_zero(cases):

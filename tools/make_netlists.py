@@ -23,12 +23,12 @@ def bitline_ports():
 
 
 def row(name, cell, extra="", drawn=False):
-    lines = [HEADER, f".subckt {name} dec_b {extra}{bitline_ports()} wla vddh vddl vss\n"]
+    lines = [HEADER, f".subckt {name} dec_b {extra}{bitline_ports()} wla vddh vddr vddl vss\n"]
     if drawn:
         return "".join(lines) + drawn_row(cell) + f".ends {name}\n"
     lines.append("\n* front and back circuits\n")
-    lines.append("Xfront dec_b vwf_near vsvf_near vsel_near vcell_near wl_near vddh vddl vss row_front\n")
-    lines.append("Xback vcell wl vsel vwf vsvf wla vddh vss row_back\n")
+    lines.append("Xfront dec_b vwf_near vsvf_near vsel_near vcell_near wl_near vddh vddr vddl vss row_front\n")
+    lines.append("Xback vcell wl vsel vwf vsvf wla vddh vddr vss row_back\n")
 
     lines.append("\n* select and feedback wires along the row\n")
     lines.append(f"Rvwf vwf vwf_near {SEGMENT_OHM * COLUMNS:g}\n")
@@ -41,7 +41,8 @@ def row(name, cell, extra="", drawn=False):
     if cell == "canary_cell":
         lines.append("\n* canary aid enable, CAL while the row is not selected\n")
         lines.append(nand("aen", ["cal", "dec_b"], "aid_b", wp=0.42, wn=0.42, reason="minimum"))
-        lines.append(inverter("aen", "aid_b", "aid", wp=0.84, wn=0.42, reason="drives 16 aid switches"))
+        lines.append(inverter("aen", "aid_b", "aid", wp=0.84, wn=0.42, reason="drives 16 aid switches",
+                                   supply="vddr"))
 
     lines.append("\n* wordline and VCELL ladders, far ends named wl and vcell\n")
     for c in range(COLUMNS):
@@ -66,8 +67,8 @@ def row(name, cell, extra="", drawn=False):
 def drawn_row(cell):
     # The drawn row is extracted for its wire loads, so it carries none here.
     text = "\n* front and back circuits\n"
-    text += "Xfront dec_b vwf vsvf vsel vcell wl vddh vddl vss row_front\n"
-    text += "Xback vcell wl vsel vwf vsvf wla vddh vss row_back\n"
+    text += "Xfront dec_b vwf vsvf vsel vcell wl vddh vddr vddl vss row_front\n"
+    text += "Xback vcell wl vsel vwf vsvf wla vddh vddr vss row_back\n"
     text += "\n* cells\n"
     for c in range(COLUMNS):
         text += f"Xcell{c} bl{c} blb{c} wl vcell vcell vss {cell}\n"
@@ -84,15 +85,15 @@ def mos(name, kind, drain, gate, source, width, length=0.15, reason=""):
     return line + (f" $ {reason}\n" if reason else "\n")
 
 
-def inverter(name, a, y, wp=0.84, wn=0.42, reason=""):
-    return (mos(f"{name}p", "p", y, a, "vddh", wp, reason=reason)
+def inverter(name, a, y, wp=0.84, wn=0.42, reason="", supply="vddh"):
+    return (mos(f"{name}p", "p", y, a, supply, wp, reason=reason)
             + mos(f"{name}n", "n", y, a, "vss", wn, reason=reason))
 
 
-def nand(name, inputs, y, wp=0.84, wn=0.84, reason=""):
+def nand(name, inputs, y, wp=0.84, wn=0.84, reason="", supply="vddh"):
     text = ""
     for k, a in enumerate(inputs):
-        text += mos(f"{name}p{k}", "p", y, a, "vddh", wp, reason=reason)
+        text += mos(f"{name}p{k}", "p", y, a, supply, wp, reason=reason)
     node = y
     for k, a in enumerate(inputs):
         below = "vss" if k == len(inputs) - 1 else f"{name}_{k}"
@@ -101,8 +102,8 @@ def nand(name, inputs, y, wp=0.84, wn=0.84, reason=""):
     return text
 
 
-def nor2(name, a, b, y, wp=1.68, wn=0.42, reason=""):
-    return (mos(f"{name}p0", "p", f"{name}_0", a, "vddh", wp, reason=reason)
+def nor2(name, a, b, y, wp=1.68, wn=0.42, reason="", supply="vddh"):
+    return (mos(f"{name}p0", "p", f"{name}_0", a, supply, wp, reason=reason)
             + mos(f"{name}p1", "p", y, b, f"{name}_0", wp, reason=reason)
             + mos(f"{name}n0", "n", y, a, "vss", wn, reason=reason)
             + mos(f"{name}n1", "n", y, b, "vss", wn, reason=reason))
@@ -110,25 +111,30 @@ def nor2(name, a, b, y, wp=1.68, wn=0.42, reason=""):
 
 def decoder():
     outputs = " ".join(f"dec_b{r}" for r in range(ROWS))
-    text = HEADER + f".subckt decoder a0 a1 a2 a3 canary en {outputs} dec_bc vddh vss\n"
+    text = HEADER + f".subckt decoder a0 a1 a2 a3 canary en {outputs} dec_bc vddh vddr vss\n"
+    text += "\n* Outside the window en_b, the low predecode NANDs and every DEC_B are high\n"
+    text += "* whatever the address, so those gates stay on VDDH and hold DEC_B high in\n"
+    text += "* retention. Every other pull-up is on VDDR, which retention switches off.\n"
 
     text += "\n* address complements\n"
     for bit in range(4):
-        text += inverter(f"ia{bit}", f"a{bit}", f"a{bit}_b", reason="minimum")
+        text += inverter(f"ia{bit}", f"a{bit}", f"a{bit}_b", reason="minimum", supply="vddr")
     text += "\n* window, ordinary rows only when the canary is not selected\n"
     text += inverter("ien", "en", "en_b", reason="minimum")
-    text += nor2("nrow", "en_b", "canary", "en_row", reason="series PMOS doubled")
+    text += nor2("nrow", "en_b", "canary", "en_row", reason="series PMOS doubled", supply="vddr")
 
     text += "\n* predecode, low pair with the window\n"
     for j in range(4):
         terms = [f"a1" if j & 2 else "a1_b", "a0" if j & 1 else "a0_b"]
         text += nand(f"pl{j}", ["en_row"] + terms, f"pl{j}_b", wn=1.26, reason="three in series")
-        text += inverter(f"il{j}", f"pl{j}_b", f"pl{j}", wp=1.68, wn=0.84, reason="drives four final gates")
+        text += inverter(f"il{j}", f"pl{j}_b", f"pl{j}", wp=1.68, wn=0.84, reason="drives four final gates",
+                         supply="vddr")
     text += "\n* predecode, high pair\n"
     for k in range(4):
         terms = ["a3" if k & 2 else "a3_b", "a2" if k & 1 else "a2_b"]
-        text += nand(f"ph{k}", terms, f"ph{k}_b", reason="two in series")
-        text += inverter(f"ih{k}", f"ph{k}_b", f"ph{k}", wp=1.68, wn=0.84, reason="drives four final gates")
+        text += nand(f"ph{k}", terms, f"ph{k}_b", reason="two in series", supply="vddr")
+        text += inverter(f"ih{k}", f"ph{k}_b", f"ph{k}", wp=1.68, wn=0.84, reason="drives four final gates",
+                         supply="vddr")
 
     text += "\n* final stage, one NAND a row\n"
     for r in range(ROWS):
@@ -147,32 +153,35 @@ def macro():
     data_registered = " ".join(f"rdin{c}" for c in bits)
     data_out = " ".join(f"dout{c}" for c in bits)
     codes = " ".join(f"code{b}" for b in range(4))
-    text = HEADER + (f".subckt sram_macro clk cen we canary cal {addresses} {data_in} {data_out} "
+    text = HEADER + (f".subckt sram_macro clk cen we canary cal ret {addresses} {data_in} {data_out} "
                      f"{codes} vref vddh vss\n")
 
     text += "\n* control and decoder\n"
-    text += (f"Xcontrol clk cen we canary {addresses} {data_in} wla {registered} rcanary "
-             f"{data_registered} en pre_b wen saen vddh vss control\n")
+    text += (f"Xcontrol clk cen we canary cal ret {codes} {addresses} {data_in} wla {registered} rcanary "
+             f"{data_registered} en pre_b wen saen rm rbias vddh vss control\n")
     rows = " ".join(f"dec_b{r}" for r in range(ROWS))
-    text += f"Xdecoder {registered} rcanary en {rows} dec_bc vddh vss decoder\n"
+    text += f"Xdecoder {registered} rcanary en {rows} dec_bc vddh vddr vss decoder\n"
+
+    text += "\n* supply of the row, decoder and sense-amplifier gates that retention turns off\n"
+    text += "Xswitch rm vddr vddh vss power_switch\n"
 
     text += "\n* rows\n"
     bitlines = bitline_ports()
     for r in range(ROWS):
-        text += f"Xrow{r} dec_b{r} {bitlines} wla vddh vddl vss sram_row\n"
-    text += f"Xcanary dec_bc cal {bitlines} wla vddh vddl vss canary_row\n"
+        text += f"Xrow{r} dec_b{r} {bitlines} wla vddh vddr vddl vss sram_row\n"
+    text += f"Xcanary dec_bc cal {bitlines} wla vddh vddr vddl vss canary_row\n"
     text += f"Cwla wla vss {WLA_FF:g}f\n"
 
     text += "\n* columns\n"
     for c in bits:
         text += f"Xprecharge{c} bl{c} blb{c} pre_b vddh precharge\n"
         text += f"Xwrite{c} bl{c} blb{c} rdin{c} wen vddh vss write_driver\n"
-        text += f"Xsense{c} bl{c} blb{c} saen dout{c} vddh vss sense_amp\n"
+        text += f"Xsense{c} bl{c} blb{c} saen dout{c} vddh vddr vss sense_amp\n"
         text += f"Cbl{c} bl{c} vss {BITLINE_FF:g}f\n"
         text += f"Cblb{c} blb{c} vss {BITLINE_FF:g}f\n"
 
     text += "\n* VDDL generator\n"
-    text += f"Xgenerator vref {codes} vddl vddh vss vddl_gen\n"
+    text += f"Xgenerator vref {codes} rbias vddl vddh vss vddl_gen\n"
     text += ".ends sram_macro\n"
     return text
 
