@@ -32,7 +32,10 @@ MAX_STEP = 200e-9
 
 HOLD = 1e-6
 RET_AFTER_WRITE = 2e-9
-ACTIVE_HOLD = 200e-9
+# Leaving retention lifts VDDL by up to about 70 mV for a few microseconds while
+# the tail returns to its active bias. An operating point started before VDDL
+# is back can flip the weakest cells on its way there.
+ACTIVE_HOLD = 5e-6
 VDDL_FLOOR = -10e-3
 RECOVERED = 0.95
 WORDLINES = [f"{row}.wl" for row in macro.row_names()]

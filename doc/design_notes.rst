@@ -415,6 +415,114 @@ Canary VCELL kicked by the bitlines (open)
    above its idle value on average with a peak of -99.5 mV. All 544 bits read
    right. This is the canary's bitline coupling and moves with its redesign.
 
+Retention
+---------
+
+RET puts the idle macro in retention. The control raises ``rm`` when RET and
+CEN are high at the pins, CEN was high at the last clock edge and the
+wordline-arrived line is high, and drops it as soon as RET or CEN falls; CAL
+high blocks it. ``rm`` turns off one shared pfet_01v8_hvt power switch (12
+fingers of 20 um) and pulls the switched supply VDDR to VSS. Every row,
+decoder and sense-amplifier gate whose output is low when the macro is idle
+takes its pull-up from VDDR. The gates whose output is high there (the header
+gate, the VDDL switch gate, wlb, DEC_B, the detector and del2) stay on VDDH,
+and their inputs are held low by NMOS, so no level changes on entry or exit.
+DOUT's driver and keeper pull-ups and the write driver's data inverter are
+pfet_01v8_hvt. The generator's ``rbias`` input selects its retention bias.
+
+The generator's retention tail is the sum of a floor and a leakage-tracking
+part. The floor is the VREF follower running through a chain of long
+nfet_01v8 in triode (about 50 nA, 0.25 to 0.4 uA of tail at tt, ss, sf and
+fs). The tracking part is two off pfet_01v8 into an NMOS diode, mirrored
+seven times into the bias diode (about 1.1 uA of tail at ff). An 11 MOhm,
+9 pF filter on the tail gate, shorted in active mode, slows the entry to about
+100 us. In retention a leakage replica (two off pfet_01v8_lvt, about 85 nA at
+ff) feeds VDDL beside the OTA and cancels most of the dormant array's current,
+and a trim of 3.5% of the tail offsets the pair's drain-voltage mismatch. The
+DAC string has units of 133 kOhm (about 0.2 uA) and 1 pF on the tap.
+
+Retention tail of 0.3 uA
+   A fixed 0.3 uA tail left VDDL 9.9 mV low at ff code 7. The lvt pair's gm/Id
+   is about 17 per volt at 70 C, not the 26 the plan assumed. A tail that
+   tracks the load alone needs about 3 uA at ff for a 5 mV shift, above the
+   current budget. The replica now supplies most of the array's current.
+
+Leakers on the tail node
+   Off pfets straight on the tail node gave 2.3 times more current at code 0
+   than at code 15, because of their drain voltage. They now feed a diode that
+   is mirrored into the bias diode.
+
+Narrow current legs
+   A w=0.57 l=1.5 pfet carried 9 to 16 times its W/L share of the tail,
+   because of the kit's width bins. The trim legs are w=1 l=8.
+
+Shift at the cold corners
+   At a few hundred nanoamperes the pair's drain-voltage mismatch held VDDL
+   3.9 to 5.1 mV low at code 15 (over 5 mV at sf). A longer mirror moved it
+   by under 0.2 mV. The trim, gated from the bias diode, offsets it. Gated
+   from the tail gate, it lifted VDDL 4.6 mV during the slow entry.
+
+Mode switches with a 6 MOhm string
+   Entering retention pulled VDDL 40 mV down and leaving lifted it 115 mV,
+   since the tail node's step reaches the 1.5 MOhm tap through the pair's
+   gate. The 100 us filter on the tail gate brought the entry dip to 2.6 mV.
+   Leaving still lifts VDDL by up to about 70 mV for a few microseconds, which
+   is upward, towards more margin.
+
+Read dip through the tap
+   With 0.25 pF on the tap, VDDL fell 9 mV under each read at ff (10.1 mV below
+   code 7's value). The read's bitlines pull VDDL down by a few millivolts,
+   the tail node follows and the pair's gate carries half of that onto the
+   tap, where the string needs about a microsecond to restore it. The tap
+   capacitor is now about 1 pF. RESULT_TAP_DIP
+
+String in res_xhigh_po
+   Operating points of a res_xhigh_po string failed in 1 of 25 decks, and one
+   settled with the tap at -0.73 V. The model's voltage coefficient makes its
+   resistance fall to zero at several hundred volts, which a Newton step can
+   reach. The string is res_high_po.
+
+Floor resistor in res_xhigh_po
+   The floor was 11.8 MOhm of res_xhigh_po. In the macro's retention operating
+   point at ff the chain settled on a false root with its nodes at -940 to
+   -6590 V and the macro drawing 48.9 uA. The floor is now 56 nfet_01v8
+   w=0.5 l=20 in series with their gates at VDDH (w=0.42 l=20 falls in a bin
+   whose output-conductance parameter is negative at ss).
+
+Step settling at the retention bias
+   From a settled retention bias a one-code step takes 10 to 15 us to come
+   within 1 mV at tt, ss, sf and fs (2.4 us at ff). About 0.75 uA of tail
+   would bring it to 5 us, which the 1 uA limit at those corners does not
+   leave room for. In the calibration each canary read returns the tail to
+   its active bias for a cycle, and the filter keeps it near that level
+   between reads, so the search settles within the wait. A one-shot return
+   to the active bias on each code change was tried and left VDDL 2 to 4 mV
+   off at the floor's speed.
+
+Power switch size
+   With 8 fingers and a 2.4 um hvt DOUT driver read access at ss was
+   5.994 ns. 12 fingers and a 3.6 um driver give 5.957 ns; 16 fingers gained
+   nothing more and 0.85 pF on VDDR gained 4 ps.
+
+VDDR wire in the drawn row
+   With VDDR 1.5 um above VDDH, under the select wire, read access at ss was
+   6.10 ns: 8.4 fF of coupling on ``vsel`` and the new track's gap moved other
+   front nets. VDDR is now packed after every other net and runs 0.7 um below
+   VDDH, where it adds 1.8 fF to VCELL.
+
+Retention bench operating points
+   With the trapezoidal rule the stopped clock's long steps rang (0.4 mA on
+   VDDH), and an operating point started from that last point fell to gmin
+   stepping and flipped the CEN register. The decks integrate by gear with
+   400 Newton iterations. Dropping every node named with ``#`` from the
+   starting levels also dropped the kit cells' own nets, which hold the
+   registers' state; only device-internal nodes are dropped now. A tighter
+   reltol on the check point ran into metastable cells at ss, so it tightens
+   gmin and abstol alone. The active operating point, started 200 ns after
+   leaving retention while VDDL was still about 66 mV high, flipped 51 weak
+   cells at tt code 0 on its way down; the run now holds the active idle state
+   for 5 us first.
+
 CPU time of the benches
 -----------------------
 
