@@ -16,72 +16,22 @@ Xbiasr4 biasr4 floor0 vss sky130_fd_pr__res_high_po_0p35 l=44.42
 Xbiasp biasd biasd vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, low saturation voltage
 
 * retention floor
-* In retention the follower also drives about 9 MOhm of long nfet_01v8 in triode. About 50 nA leaves
-* 0.25 to 0.4 uA in the tail at tt, ss, sf and fs. A res_xhigh_po chain of that value let the macro's
-* operating point settle on a false root with the chain's nodes at hundreds of volts.
+* In retention the follower also drives about 11 MOhm of res_high_po. About 50 nA leaves 0.25 to
+* 0.4 uA in the tail at tt, ss, sf and fs. A res_xhigh_po chain of that value let the macro's operating
+* point settle on a false root with the chain's nodes at hundreds of volts, since that model's
+* resistance falls with the voltage across it.
 Xfloorsw floor0 rbias_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 kOhm against 200 kOhm
-XMfloor0 floor0 vddh floor1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor1 floor1 vddh floor2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor2 floor2 vddh floor3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor3 floor3 vddh floor4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor4 floor4 vddh floor5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor5 floor5 vddh floor6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor6 floor6 vddh floor7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor7 floor7 vddh floor8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor8 floor8 vddh floor9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor9 floor9 vddh floor10 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor10 floor10 vddh floor11 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor11 floor11 vddh floor12 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor12 floor12 vddh floor13 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor13 floor13 vddh floor14 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor14 floor14 vddh floor15 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor15 floor15 vddh floor16 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor16 floor16 vddh floor17 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor17 floor17 vddh floor18 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor18 floor18 vddh floor19 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor19 floor19 vddh floor20 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor20 floor20 vddh floor21 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor21 floor21 vddh floor22 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor22 floor22 vddh floor23 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor23 floor23 vddh floor24 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor24 floor24 vddh floor25 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor25 floor25 vddh floor26 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor26 floor26 vddh floor27 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor27 floor27 vddh floor28 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor28 floor28 vddh floor29 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor29 floor29 vddh floor30 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor30 floor30 vddh floor31 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor31 floor31 vddh floor32 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor32 floor32 vddh floor33 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor33 floor33 vddh floor34 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor34 floor34 vddh floor35 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor35 floor35 vddh floor36 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor36 floor36 vddh floor37 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor37 floor37 vddh floor38 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor38 floor38 vddh floor39 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor39 floor39 vddh floor40 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor40 floor40 vddh floor41 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor41 floor41 vddh floor42 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor42 floor42 vddh floor43 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor43 floor43 vddh floor44 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor44 floor44 vddh floor45 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor45 floor45 vddh floor46 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor46 floor46 vddh floor47 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor47 floor47 vddh floor48 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor48 floor48 vddh floor49 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor49 floor49 vddh floor50 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor50 floor50 vddh floor51 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor51 floor51 vddh floor52 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor52 floor52 vddh floor53 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor53 floor53 vddh floor54 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor54 floor54 vddh floor55 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
-XMfloor55 floor55 vddh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long triode unit, a valid bin at every corner
+Xfloor0 floor0 floor1 vss sky130_fd_pr__res_high_po_0p35 l=2800 $ about 2.7 MOhm, four in series
+Xfloor1 floor1 floor2 vss sky130_fd_pr__res_high_po_0p35 l=2800 $ about 2.7 MOhm, four in series
+Xfloor2 floor2 floor3 vss sky130_fd_pr__res_high_po_0p35 l=2800 $ about 2.7 MOhm, four in series
+Xfloor3 floor3 vss vss sky130_fd_pr__res_high_po_0p35 l=2800 $ about 2.7 MOhm, four in series
 
 * leakage bias
 * Two off pfet_01v8 leak as the array's cells do over the corners. Mirrored seven times into the bias diode they add about 1.1 uA to the tail at ff and under 20 nA elsewhere.
 Xleak0 leakd vddh vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off, about 12 nA at ff
 Xleak1 leakd vddh vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off, about 12 nA at ff
 Xleaksw leakd rbias leakn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+Xleakpark leakd rbias vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds leakd at VDDH in active mode, hvt for its leakage in retention
 Xleakdiode leakn leakn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, long for matching
 Xleakout0 biasd leakn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, long for matching
 Xleakout1 biasd leakn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, long for matching
@@ -93,7 +43,7 @@ Xleakout6 biasd leakn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd
 
 * tail gate filter
 * Leaving the active bias, the tail gate follows the diode through a chain of lvt nfets in triode
-* (7 to 65 MOhm over the corners) into 9 pF, 60 to 600 us. A faster fall of the tail node reaches the
+* (3.5 to 33 MOhm over the corners) into 9 pF, 30 to 300 us. A faster fall of the tail node reaches the
 * tap through the pair's gate and the string's 1.5 MOhm, and pulls VDDL down by tens of millivolts. The switch
 * shorts the chain in active mode, so the active bias returns within about 1 us. A res_xhigh_po chain
 * here made the active operating point's matrix singular at its middle node.
@@ -116,27 +66,7 @@ XMbiasf15 biasf15 vddh biasf16 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.1
 XMbiasf16 biasf16 vddh biasf17 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
 XMbiasf17 biasf17 vddh biasf18 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
 XMbiasf18 biasf18 vddh biasf19 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf19 biasf19 vddh biasf20 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf20 biasf20 vddh biasf21 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf21 biasf21 vddh biasf22 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf22 biasf22 vddh biasf23 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf23 biasf23 vddh biasf24 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf24 biasf24 vddh biasf25 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf25 biasf25 vddh biasf26 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf26 biasf26 vddh biasf27 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf27 biasf27 vddh biasf28 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf28 biasf28 vddh biasf29 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf29 biasf29 vddh biasf30 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf30 biasf30 vddh biasf31 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf31 biasf31 vddh biasf32 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf32 biasf32 vddh biasf33 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf33 biasf33 vddh biasf34 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf34 biasf34 vddh biasf35 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf35 biasf35 vddh biasf36 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf36 biasf36 vddh biasf37 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf37 biasf37 vddh biasf38 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf38 biasf38 vddh biasf39 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
-XMbiasf39 biasf39 vddh biasg vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
+XMbiasf19 biasf19 vddh biasg vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ lvt triode unit, on at ss with its source near 0.9 V
 Xbiasfsw biasd rbias_b biasg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 9 pF
 Xbiascap0 vddh biasg vddh vddh sky130_fd_pr__pfet_01v8 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor, 3 pF
 Xbiascap1 vddh biasg vddh vddh sky130_fd_pr__pfet_01v8 w=20 l=18 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor, 3 pF
@@ -155,6 +85,7 @@ Xtail5 tail biasg vddh vddh sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd
 Xrep0 repd vddh vddh vddh sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ off, about 43 nA at ff
 Xrep1 repd vddh vddh vddh sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ off, about 43 nA at ff
 Xrepsw repd rbias out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+Xreppark repd rbias vddh vddh sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds repd at VDDH in active mode, hvt for its leakage in retention
 Xtrim0 trimd biasd vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, about 1.8% of the tail
 Xtrim1 trimd biasd vddh vddh sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, about 1.8% of the tail
 Xtrimsw trimd rbias out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum

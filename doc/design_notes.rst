@@ -420,7 +420,7 @@ Retention
 
 RET puts the idle macro in retention. The control raises ``rm`` when RET and
 CEN are high at the pins, CEN was high at the last clock edge and the
-wordline-arrived line is high, and drops it as soon as RET or CEN falls; CAL
+wordline-arrived line is high, and drops it as soon as RET or CEN falls. CAL
 high blocks it. ``rm`` turns off one shared pfet_01v8_hvt power switch (12
 fingers of 20 um) and pulls the switched supply VDDR to VSS. Every row,
 decoder and sense-amplifier gate whose output is low when the macro is idle
@@ -431,12 +431,11 @@ DOUT's driver and keeper pull-ups and the write driver's data inverter are
 pfet_01v8_hvt. The generator's ``rbias`` input selects its retention bias.
 
 The generator's retention tail is the sum of a floor and a leakage-tracking
-part. The floor is the VREF follower running through a chain of long
-nfet_01v8 in triode (about 50 nA, 0.25 to 0.4 uA of tail at tt, ss, sf and
-fs). The tracking part is two off pfet_01v8 into an NMOS diode, mirrored
-seven times into the bias diode (about 1.1 uA of tail at ff). An 11 MOhm,
-9 pF filter on the tail gate, shorted in active mode, slows the entry to about
-100 us. In retention a leakage replica (two off pfet_01v8_lvt, about 85 nA at
+part. The floor is the VREF follower running through about 11 MOhm of
+res_high_po (about 50 nA, 0.25 to 0.4 uA of tail at tt, ss, sf and fs). The tracking part is two off pfet_01v8 into an NMOS diode, mirrored
+seven times into the bias diode (about 1.1 uA of tail at ff). A filter on
+the tail gate (a chain of lvt nfets in triode into 9 pF, 30 to 300 us),
+shorted in active mode, slows the entry. In retention a leakage replica (two off pfet_01v8_lvt, about 85 nA at
 ff) feeds VDDL beside the OTA and cancels most of the dormant array's current,
 and a trim of 3.5% of the tail offsets the pair's drain-voltage mismatch. The
 DAC string has units of 133 kOhm (about 0.2 uA) and 1 pF on the tap.
@@ -465,16 +464,32 @@ Shift at the cold corners
 Mode switches with a 6 MOhm string
    Entering retention pulled VDDL 40 mV down and leaving lifted it 115 mV,
    since the tail node's step reaches the 1.5 MOhm tap through the pair's
-   gate. The 100 us filter on the tail gate brought the entry dip to 2.6 mV.
-   Leaving still lifts VDDL by up to about 70 mV for a few microseconds, which
-   is upward, towards more margin.
+   gate. A filter of about 100 us on the tail gate brought the entry dip to
+   2.6 mV. Leaving still lifted VDDL by 46 to 66 mV for a few microseconds,
+   upward, towards more margin, and 26 to 34 mV with 1 pF on the tap.
 
-Read dip through the tap
-   With 0.25 pF on the tap, VDDL fell 9 mV under each read at ff (10.1 mV below
-   code 7's value). The read's bitlines pull VDDL down by a few millivolts,
-   the tail node follows and the pair's gate carries half of that onto the
-   tap, where the string needs about a microsecond to restore it. The tap
-   capacitor is now about 1 pF. RESULT_TAP_DIP
+Read dip at ff
+   In the retention bench at ff, VDDL fell 9 mV under the read before the
+   write, 10.1 mV below code 7's ideal value, against the bench's 10 mV
+   floor. Probing the generator showed the tap moving only 1.7 mV: the dip
+   is the read itself. The read bitline falls to 0 V, and its coupling to
+   every dormant row's VCELL in the extracted row pulls about 120 fC out of
+   VDDL within 2 ns, faster than the OTA answers. With 1 pF on the tap in
+   place of 0.25 pF the figure became 9.8 mV below the code. A read that
+   empties a bitline is the access cycle's open finding, and the pulsed read
+   wordline will cut that swing.
+
+Tail-gate filter in res_xhigh_po
+   An 11 MOhm res_xhigh_po filter made the calibration deck's first
+   operating point singular at its middle node at fs, which voids the run.
+   A chain of nfet_01v8 w=0.5 l=20 in triode was 28 GOhm at ss, with its
+   source near 0.9 V and its gate at 1.62 V, so the entry would have taken
+   about a quarter of a second. The filter is 20 nfet_01v8_lvt w=0.42 l=8
+   (3.5 to 33 MOhm over the corners, 30 to 300 us into 9 pF). Entering
+   retention then moves VDDL down by at most 3.3 mV and reaches the
+   retention value within 400 us at tt, ss, ff and fs, and leaving lifts it
+   26 to 35 mV for a few microseconds (the generator alone, a transient
+   with the corner's array current as its load, at the lock codes).
 
 String in res_xhigh_po
    Operating points of a res_xhigh_po string failed in 1 of 25 decks, and one
@@ -485,9 +500,18 @@ String in res_xhigh_po
 Floor resistor in res_xhigh_po
    The floor was 11.8 MOhm of res_xhigh_po. In the macro's retention operating
    point at ff the chain settled on a false root with its nodes at -940 to
-   -6590 V and the macro drawing 48.9 uA. The floor is now 56 nfet_01v8
-   w=0.5 l=20 in series with their gates at VDDH (w=0.42 l=20 falls in a bin
-   whose output-conductance parameter is negative at ss).
+   -6590 V and the macro drawing 48.9 uA. A chain of 56 nfet_01v8 w=0.5 l=20
+   in triode replaced it (w=0.42 l=20 falls in a bin whose output-conductance
+   parameter is negative at ss), and then, since those 56 devices doubled the
+   hold bench's deck and slowed every bench, four res_high_po of 2.7 MOhm,
+   whose model is linear.
+
+Floating leaker nodes in active mode
+   In the first full run the model bench's array operating point at ss fell
+   to gmin stepping and left all 272 cells at their metastable point. In
+   active mode the leakers' and the replica's drains sat between two off
+   devices, held by femtoamperes at gmin 1e-17. A pfet_01v8_hvt now holds
+   each of them at VDDH while the retention bias is off.
 
 Step settling at the retention bias
    From a settled retention bias a one-code step takes 10 to 15 us to come
@@ -501,8 +525,8 @@ Step settling at the retention bias
 
 Power switch size
    With 8 fingers and a 2.4 um hvt DOUT driver read access at ss was
-   5.994 ns. 12 fingers and a 3.6 um driver give 5.957 ns; 16 fingers gained
-   nothing more and 0.85 pF on VDDR gained 4 ps.
+   5.994 ns. 12 fingers and a 3.6 um driver give 5.957 ns. 16 fingers gained
+   nothing more, and 0.85 pF on VDDR gained 4 ps.
 
 VDDR wire in the drawn row
    With VDDR 1.5 um above VDDH, under the select wire, read access at ss was
@@ -516,11 +540,11 @@ Retention bench operating points
    stepping and flipped the CEN register. The decks integrate by gear with
    400 Newton iterations. Dropping every node named with ``#`` from the
    starting levels also dropped the kit cells' own nets, which hold the
-   registers' state; only device-internal nodes are dropped now. A tighter
+   registers' state. Only device-internal nodes are dropped now. A tighter
    reltol on the check point ran into metastable cells at ss, so it tightens
    gmin and abstol alone. The active operating point, started 200 ns after
    leaving retention while VDDL was still about 66 mV high, flipped 51 weak
-   cells at tt code 0 on its way down; the run now holds the active idle state
+   cells at tt code 0 on its way down. The run now holds the active idle state
    for 5 us first.
 
 CPU time of the benches

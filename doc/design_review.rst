@@ -434,7 +434,16 @@ Review of the retention and access-cycle plan
    * - 38
      - A fixed 0.3 uA retention tail leaves VDDL about 28 mV low at ff.
      - serious
-     - RETENTION_TAIL_FIX
+     - The retention tail is a floor (the VREF follower through long nfets in
+       triode, 0.25 to 0.4 uA of tail at tt, ss, sf and fs) plus a part
+       mirrored from off pfet_01v8 leakers (about 1.1 uA more at ff). The
+       lvt pair's gm/Id is about 17 per volt when hot, so a leakage replica
+       also feeds VDDL in retention and supplies most of the dormant array's
+       current, and a trim offsets the pair's drain-voltage mismatch. The DAC
+       string is cut to about 0.2 uA with 1 pF on the tap, and a slow filter
+       on the tail gate keeps the entry from pulling VDDL down. While the
+       controller searches, the idle macro selects the retention bias below
+       code 15.
      - ``generator_loop`` prints the phase margin in both modes
        (``generator_phase_margin_retention``), and ``retention`` prints
        ``vddl_shift_mv`` at the lock (``retention_vddl``) at every corner.
