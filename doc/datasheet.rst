@@ -32,7 +32,7 @@ Ports
      - ground
    * - VREF
      - input
-     - 1.2 V reference, about 2 uA into the DAC string and the OTA bias
+     - 1.2 V reference, about 0.2 uA into the DAC string
    * - CLK
      - input
      - rising edge starts an access, 10 MHz in use and 1 MHz while calibrating
@@ -61,6 +61,9 @@ Ports
      - input
      - high from reset until the controller locks, enables the canary's aid
        while the canary row is dormant
+   * - RET
+     - input
+     - high puts the idle macro in retention, ignored while CAL is high
 
 The controller's ports:
 
@@ -175,6 +178,27 @@ Calibration
    (``calibration``, from ``signoff sim signoff/sram.toml calibration
    --corner ff``). The canary's first cell flips at code 5 and the code is
    locked at 7.
+
+Retention
+   RET high with CEN high puts the idle macro in retention once CEN has been
+   registered high at a clock edge and every wordline is off at its far end,
+   so no access or write is cut short. RET or CEN falling ends it at once.
+   RET is ignored while CAL is high. In retention a power switch
+   (pfet_01v8_hvt, 240 um) turns off VDDR, the supply of every row, decoder
+   and sense-amplifier gate whose output is low between accesses, and pulls
+   it to VSS. The gates whose output is high between accesses (the header
+   gates, the VDDL switch gates, the wordline drivers' inputs and every DEC_B)
+   stay on VDDH, so each row keeps its header off, its VDDL switch on and its
+   wordline low, and no logic level changes on entry or exit. The input
+   registers and DOUT stay powered, and DOUT keeps its word. The generator
+   switches to its retention bias: a small floor from VREF and a part that
+   follows the leakage of off pfets, about 0.3 uA of tail when cold and
+   1.5 uA at ff, with a leakage replica feeding VDDL beside the OTA. VDDL in
+   retention stays within 2 mV of its active value. The code is held. After
+   RET or CEN falls, VDDR is back within about 1 ns and the tail within about
+   1 us, and an access may start at a clock edge 50 ns later (tested).
+   While CAL is high and the code is below 15, the idle macro also runs the
+   generator at its retention bias, so the canary search waits at that bias.
 
 Controller verification
 -----------------------

@@ -5,10 +5,13 @@ buffer of an always-on health monitor. Every row has its own cell supply (VCELL)
 Dormant rows sit at a low supply VDDL that a start-up calibration finds with a
 canary row, and only the accessed row is raised to VDDH. Feedback from the far
 ends of each row keeps the wordline from rising before VCELL has arrived and
-keeps VCELL up until the wordline is off.
+keeps VCELL up until the wordline is off. With RET high the idle macro goes
+into retention: the generator runs on a small bias that tracks the array's
+leakage, and the row, decoder and sense-amplifier gates that are off between
+accesses lose their supply, so the saving of the array shows at the pins.
 
 ```
-            CLK CEN WE CANARY A[3:0] DIN[15:0]                CODE[3:0]   VREF
+            CLK CEN WE CANARY RET A[3:0] DIN[15:0]            CODE[3:0]   VREF
                  |                                                |         |
           +------v------+     +-----------+                +------v---------v--+
           |   control   |---->|  decoder  |                |     vddl_gen      |
