@@ -116,8 +116,11 @@ the figures below hold for that setup time.
      - 10 MHz
      - 50% duty cycle
    * - Read access, CLK to the last DOUT bit at half swing
-     - 5.90 ns at most
+     - 5.95 ns at most
      - ss, 1.62 V, 0 C, codes 0 and 15
+   * - RET or CEN low before the clock edge of the first access after retention
+     - 50 ns (tested)
+     - every corner, VDDR back within 0.9 ns
    * - DOUT hold
      - until the next read
      -
@@ -169,8 +172,11 @@ Calibration
    canary's aid, low-threshold copies of the cell's own devices that speed
    up the flip of a canary past its limit. At ff and fs the canary flips
    within the wait. At ss, tt and sf it does not, so the search runs to code
-   0, where every cell still holds with margin. A full search takes 190
-   cycles of the 1 MHz clock.
+   0. There the DAC's bottom code, not the canary, keeps the cells safe: the
+   worst of 256 mismatched cells holds 47.1 mV of margin at tt, 80.8 mV at
+   ss and 102.4 mV at sf (nominal), with the generator at its retention bias
+   (``hold_margin``, at the transient search's lock). A full search takes
+   190 cycles of the 1 MHz clock.
 
    .. image:: calibration_search.png
 
@@ -242,34 +248,61 @@ signoff/sram.toml controller_flow``). It routes with no violation and no
 antenna violation. The worst slack is 0.498 ns at the slow corner (removal of
 rst_n, ss_100C_1v60) and 0.098 ns at the fast corner (hold, ff_n40C_1v95). The routed block has no DRC or LVS run of its own.
 
-Standby current
----------------
+Retention current
+-----------------
 
-With CEN high and the clock stopped the macro draws its generator's bias, the
-leakage of its periphery and the dormant array's leakage. At ff the
-generator's bias is by far the largest part and the array itself the
-smallest, so the leakage cut of the array matters less to the chip than the
-generator's tail current.
+In retention the macro draws its generator's retention bias, the dormant
+array's leakage and what leaks through the power switch and the gates that
+stay on VDDH. The retention bench writes a word just before RET rises,
+holds the macro there with the clock stopped, and takes the current at the
+pins (VDDH and VREF) from an operating point started at the end of that
+transient, at the lock its own canary search reaches, then leaves by CEN and
+by RET and reads the stored words back (``signoff sim signoff/sram.toml
+retention``, extracted row, from the clean ``.ci/run`` of 94cb1bf).
 
 .. list-table::
    :header-rows: 1
 
-   * - Part, at ff, 1.98 V, 70 C, code 7
-     - Current
-   * - VDDL generator (string, OTA and bias, from VDDH and VREF)
-     - 18.5 uA
-   * - front and back circuits of the 17 rows
-     - 3.47 uA
-   * - array and headers, dormant rows at VDDL
-     - 0.111 uA
-   * - array and headers, every row at VDDH (reference)
-     - 0.533 uA
-   * - leakage cut of the array and headers
-     - 79.2%
+   * - Corner, lock
+     - Retention, uA
+     - Idle, not in retention, uA
+     - VDDL in retention less active, mV
+   * - tt, code 0
+     - 0.59
+     - 14.0
+     - 1.34
+   * - ss, code 0
+     - 0.58
+     - 11.5
+     - 1.95
+   * - ff, code 7
+     - 2.18
+     - 20.6
+     - 0.81
+   * - sf, code 0
+     - 0.67
+     - 15.1
+     - 1.12
+   * - fs, code 10
+     - 0.57
+     - 12.8
+     - -0.01
 
-These come from ``signoff sim signoff/sram.toml leakage --corner ff``, on the
-extracted row. The whole macro's standby current, generator included, is
-given for every corner in the results table.
+The generator's retention bias is most of it: a standalone run of the
+generator with the array's current as its load gives 0.3 to 0.4 uA from
+VDDH when cold and 1.8 uA at ff, and about 0.2 uA into the DAC string from
+VREF. A scratch run of the macro at ff with a source for each block gave
+about 0.02 uA for the rows, decoder, columns and control together, and the
+leakage bench gives 0.11 uA for the array and headers there. At ff the macro keeps
+2.2 uA against 3 uA, and the stretch goal of 1.5 uA is missed.
+
+Against a flat array, whose cells all sit at VDDH, the array's saving must
+pay for the retention bias and the periphery. With the array currents of
+the model at the lock (doc/model_records.rst) and the retention bench's
+overhead (its current less the dormant array), the macro wins outright at
+about 83 rows of 16 cells at ff, 880 at fs, 2,750 at sf, 3,100 at tt and
+54,000 at ss. In a 16-row macro the scheme wins at the pins only against a
+flat macro's own periphery in retention.
 
 Array leakage against VDDL
 --------------------------
@@ -297,15 +330,15 @@ Results
 -------
 
 Every figure of the table comes from the run named in its source column:
-transistor figures from the whole of ``.ci/run`` in a clean clone (its
-``signoff run signoff/sram.toml -j 6`` and ``signoff run signoff/row.toml -j
-6``), the model's from the same run's model bench, the controller's from
-its own benches in that run. "Extracted row" means the drawn
-sram_row extracted from its layout inside a macro whose other blocks are
-schematic; "schematic" means every block is. A blank cell is a corner at which
-the row is not run. The canary limit at ss (302.9 mV, missed) is the locked
-row not met; signoff/pending lists it with the calibration's slow canary
-flip, the canary at the crossings and VDDL's ripple under 10 MHz accesses.
+transistor figures from the whole of ``.ci/run`` of 94cb1bf in a clean clone
+(its ``signoff run signoff/sram.toml -j 6`` and ``signoff run
+signoff/row.toml -j 6``), the model's from the same run's model bench, the
+controller's from its own benches in that run. "Extracted row" means the
+drawn sram_row extracted from its layout inside a macro whose other blocks
+are schematic; "schematic" means every block is. A blank cell is a corner at
+which the row is not run. Figures in bold are rows not met, which
+signoff/pending lists with VDDL's ripple under 10 MHz accesses and the CPU
+budget of CI.
 
 .. list-table::
    :header-rows: 1
@@ -337,35 +370,35 @@ flip, the canary at the crossings and VDDL's ripple under 10 MHz accesses.
      - extracted row
    * - Wordline above VCELL, whole pattern, mV
      - at most 50
-     - 17.6
-     - 19.6
-     - 24.9
-     - 22.1
-     - 16.6
+     - 17.3
+     - 21.3
+     - 19.8
+     - 22.0
+     - 18.9
      - extracted row
    * - Wordline minus VCELL at the far ends, mV (row_edges)
      - at most 50
      - 15.9
      - 17.0
      - 14.3
-     - 12.2
+     - 12.9
      - 18.0
      - extracted row and schematic canary row
    * - Wordline minus VCELL, drawn row alone, mV (row.toml)
      - at most 50
-     - 10.6
-     - 13.1
-     - 9.1
+     - 10.0
+     - 13.2
+     - 9.8
      - 9.9
-     - 13.7
+     - 13.4
      - extracted row
    * - VDDH less VCELL as the wordline rises, mV (project row)
      - at most 50
-     - 39.2
-     - 33.7
-     - 44.8
-     - 47.7
-     - 29.8
+     - 38.3
+     - 33.4
+     - 44.5
+     - 46.8
+     - 29.6
      - extracted row and schematic canary row
    * - Far-end wordline and VCELL swing, % (project rows)
      - at least 90
@@ -378,35 +411,43 @@ flip, the canary at the crossings and VDDL's ripple under 10 MHz accesses.
    * - Read access, ns
      - at most 6
      -
-     - 5.90
+     - 5.95
      -
      -
      -
      - extracted row, slower of codes 0 and 15
    * - Sense-amplifier offset sigma, 30 samples, mV
      - at most 15
-     - 7.9
+     - 7.8
      -
      -
      -
      -
      - schematic
-   * - Worst hold margin of 256 mismatched cells at the lock, mV
+   * - Worst hold margin of 256 mismatched cells at the transient search's lock, mV
      - at least 25
-     - 94.7
-     - 107.4
-     - 110.4
-     - 146.4
-     - 124.1
+     - 47.1
+     - 80.8
+     - 141.5
+     - 127.6
+     - 134.7
      - schematic, two samples
-   * - Lowest canary limit, mV (project row)
+   * - Lowest canary limit over 16 mismatched canaries, mV (project row)
      - at least 327
-     - 346.8
-     - 302.9 (missed)
-     - 452.6
-     - 430.8
-     - 534.1
-     - schematic, nominal
+     - **315.4**
+     - **264.8**
+     - 415.5
+     - 401.8
+     - 501.1
+     - schematic, two samples
+   * - Transient canary search finds a flip (project row)
+     -
+     - **no**
+     - **no**
+     - yes
+     - yes
+     - yes
+     - schematic, two samples
    * - Leakage cut, %
      - at least 40
      -
@@ -431,37 +472,85 @@ flip, the canary at the crossings and VDDL's ripple under 10 MHz accesses.
      - 0
      - 10
      - extracted row
+   * - VDDL after the lock with RET high from power-up, less its code, mV (project row)
+     - at least -10
+     - 0.9
+     - 2.4
+     - 1.5
+     - -0.2
+     - 0.3
+     - extracted row
    * - Supply current at 10 MHz, uA
      - at most 60
-     - 54.6
+     - 52.6
      -
      -
      -
      -
      - extracted row
-   * - Generator phase margin, deg
+   * - Generator phase margin, active, deg
      - at least 60
-     - 74.8
-     - 72.5
-     - 73.9
-     - 75.1
-     - 68.5
+     - 89.0
+     - 89.3
+     - 89.0
+     - 89.0
+     - 89.2
      - schematic
-   * - Macro standby current, CEN high, clock stopped, uA
+   * - Generator phase margin, retention, deg (project row)
+     - at least 60
+     - 88.4
+     - 88.6
+     - 88.6
+     - 88.1
+     - 88.8
+     - schematic
+   * - Retention current at the pins, VDDH and VREF, uA (project rows)
+     - at most 1 (ff 3, stretch 1.5)
+     - 0.59
+     - 0.58
+     - **2.18**
+     - 0.67
+     - 0.57
+     - extracted row
+   * - Idle current, CEN high, clock stopped, not in retention, uA
      -
-     - 15.8
-     - 13.1
-     - 23.6
-     - 16.8
-     - 14.6
+     - 14.0
+     - 11.5
+     - 20.6
+     - 15.1
+     - 12.8
+     - extracted row
+   * - VDDL in retention less active, mV (project row on its magnitude)
+     - at most 5
+     - 1.34
+     - 1.95
+     - 0.81
+     - 1.12
+     - -0.01
+     - extracted row
+   * - Bits lost through retention and both ways out (project row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted row
+   * - Dormant wordline in retention, mV (retention_row, project row)
+     - at most 50
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
      - extracted row
    * - Model against transistors, array leakage at the lock, %
      - at most 25
-     - 0.45
-     - 0.41
-     - 0.08
-     - 0.08
-     - 0.08
+     - 0.51
+     - 0.53
+     - 0.01
+     - 0.10
+     - 0.01
      - model; whole array on transistors, extracted row
    * - Model's array leakage cut at the lock, % (project row)
      - at least 40

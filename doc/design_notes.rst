@@ -547,16 +547,16 @@ Retention bench operating points
    cells at tt code 0 on its way down. The run now holds the active idle state
    for 5 us first.
 
-CPU time of the benches
------------------------
+CPU time of the benches (open)
+------------------------------
 
-The whole ``.ci/run`` of commit e9beb7f in a clean clone took 103.5 CPU
-minutes (99.3 user, 4.1 system) and 1157 s of wall time on an 8-core AMD
-EPYC virtual machine. The CPU reference deck of the tool notes took 60.2 to
-60.3 s of user time there (three copies at once on a quiet machine) against
-65.8 s on the review's machine, so the same run would take about 113 CPU
-minutes there. Every ngspice run of a command bench preloads jemalloc (see
-"Memory allocator" below).
+The whole ``.ci/run`` of commit 94cb1bf in a clean clone, with the machine
+otherwise idle, took 160.1 CPU minutes (153.3 user, 6.8 system) and 1731 s
+of wall time on an 8-core machine. The CPU reference deck of the tool notes
+took 57.3 to 60.2 s there (median 58.8 s, three copies at once) against
+65.8 s on the review's machine, so the same run would take about 179 CPU
+minutes there, over the 150 of the budget. Every ngspice run of a command
+bench preloads jemalloc (see "Memory allocator" below).
 
 Each run's wall time in that run (six single-threaded simulations at a
 time, so close to each run's CPU time; from the times of its files under
@@ -569,54 +569,83 @@ build/signoff/sram/spec):
      - One corner
      - Runs in CI
      - In CI
+     - e9beb7f
    * - function
-     - 9.0 min at ff to 9.8 min at fs
+     - 11.2 min at sf to 12.2 min at fs
      - 5
+     - 58.6 min
      - 47.2 min
    * - calibration
-     - 4.3 min at fs to 6.7 min at tt
+     - 5.3 min at fs to 8.1 min at sf
      - 5
+     - 35.4 min
      - 29.2 min
-   * - model
-     - 1.1 min at ff to 2.6 min at fs
+   * - retention
+     - 3.9 min at ff to 4.6 min at tt
      - 5
-     - 9.0 min
+     - 21.2 min
+     - (new)
    * - hold_margin, nominal and two mismatch samples
-     - 0.31 to 0.58 min a run
+     - 0.9 to 1.6 min a run
      - 15
+     - 18.8 min
      - 6.9 min
+   * - model
+     - 1.4 min at ff to 3.3 min at fs
+     - 5
+     - 11.5 min
+     - 9.0 min
    * - read_access
-     - 2.3 min at ss
+     - 3.0 min at ss
      - 1
+     - 3.0 min
      - 2.3 min
    * - sense_offset
-     - 0.06 min a sample
+     - 0.07 min a sample
      - 30
+     - 2.1 min
      - 1.8 min
    * - supply_current
-     - 1.2 min
+     - 1.3 min
      - 1
-     - 1.2 min
-   * - controller_flow, controller
-     - 1.0 and 0.1 min
-     - 1 each
+     - 1.3 min
      - 1.2 min
    * - row_edges
-     - 0.17 to 0.24 min
+     - 0.25 to 0.28 min
      - 5
+     - 1.3 min
      - 1.0 min
+   * - controller_flow, controller
+     - 1.1 and 0.1 min
+     - 1 each
+     - 1.2 min
+     - 1.2 min
    * - leakage
-     - 0.56 min at ff
+     - 0.6 min at ff
      - 1
+     - 0.6 min
      - 0.56 min
+   * - retention_row
+     - 0.1 min
+     - 5
+     - 0.5 min
+     - (new)
    * - generator_loop
      - under 0.1 min
      - 5
+     - 0.1 min
      - under 0.1 min
-   * - three planted faults
-     - 75 s of wall time for the three
-     - 1
-     - about 2 min
+
+The retention bench (21.2 minutes) and hold_margin's growth (11.9 minutes:
+the transient search it now runs first, and the generator's retention parts
+in its small decks) account for 33 of the 57 extra minutes. Most of the rest
+is the macro decks: the first 1.3 us of the function pattern at tt
+took 154 s of CPU for 921 time points on the circuit of e9beb7f and 202 s
+for 909 points on 94cb1bf, 31% more a point. With the generator of e9beb7f
+in the new macro it took 195 s, and with VDDR merged into VDDH 193 s, so
+the generator's retention parts and the switched supply explain about 4%
+and 5%. The remaining 22% is not yet located. The CPU budget stays open
+(signoff/pending, ci_budget).
 
 Memory allocator
    A macro deck holds about 3 GB, because every kit device gets its own copy

@@ -203,7 +203,9 @@ Review of the first cut
        With ngspice's runs under jemalloc (a third less CPU time on the
        macro decks, with the same figures), the clean run of e9beb7f took
        103.5 CPU-minutes and 1157 s of wall time, about 113 minutes on the
-       machine of the review by the CPU reference deck.
+       machine of the review by the CPU reference deck. With the retention
+       benches the clean run of 94cb1bf took 160.1 CPU-minutes, about 179
+       there, and the budget is open again (signoff/pending, ci_budget).
    * - 19
      - The wordline lead and other timing figures moved by tens of millivolts
        between reltol 1e-3 and 1e-4.
@@ -326,7 +328,8 @@ and single-corner schematic decks.
        sample, and judges the 256 cells at its lock with the generator at its
        retention bias. The static lock is printed beside it
        (``static_locked_code``).
-     - ``hold_margin`` at every corner, nominal and two mismatch samples, and
+     - ``hold_margin`` at every corner, nominal and two mismatch samples
+       (worst 47.1 mV at tt and 80.8 mV at ss, at code 0), and
        ``tests/test_hold_margin.py`` with a search that never fails against a
        static search that does.
    * - 25
@@ -337,8 +340,10 @@ and single-corner schematic decks.
        ``hold_canary_limit`` is judged on the mismatch samples as well as
        nominal. Both stay unmet at some corners and carry ``out_of_reach``
        with three recorded attempts each (design notes, "Canary").
-     - Project rows ``hold_canary_flips`` and ``hold_canary_limit`` at every
-       corner and sample, listed in signoff/pending.
+     - Project rows ``hold_canary_flips`` and ``hold_canary_limit`` on both
+       mismatch samples at every corner, listed in signoff/pending. The
+       nominal runs print the same figures beside the stretch row
+       ``hold_canary_gap``, but no row judges them.
    * - 26
      - With CEN high and the clock stopped the macro drew 13.1 to 23.6 uA, of
        which the generator was 18.5 uA and the rows' logic 3.47 uA at ff,

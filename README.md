@@ -42,7 +42,8 @@ doc/design_notes.rst.
 Every figure below comes from `.ci/run` in a clean clone, whose `make check`
 runs `signoff run signoff/sram.toml -j 6` and `signoff run signoff/row.toml
 -j 6`. In the macro benches (function, row_edges,
-read_access, supply_current, leakage, calibration) the row is the drawn
+read_access, supply_current, leakage, calibration, retention, retention_row)
+the row is the drawn
 `sram_row` extracted from its layout, and every other block is schematic.
 signoff's own table calls those figures schematic, because the other blocks
 are. hold_margin, sense_offset and generator_loop are schematic. Rows that
@@ -52,22 +53,29 @@ are not met are listed in signoff/pending.
 |---|---|---|---|---|---|---|---|
 | Bits read back right (function) | at least 512 | 544 | 544 | 544 | 544 | 544 | extracted row |
 | Bits wrong or mid-rail (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted row |
-| Wordline above VCELL, whole pattern, mV | at most 50 | 17.6 | 19.6 | 24.9 | 22.1 | 16.6 | extracted row |
-| Wordline minus VCELL at the far ends, mV (row_edges) | at most 50 | 15.9 | 17.0 | 14.3 | 12.2 | 18.0 | extracted row and schematic canary row |
-| Wordline minus VCELL, drawn row alone, mV (row.toml) | at most 50 | 10.6 | 13.1 | 9.1 | 9.9 | 13.7 | extracted row |
-| VDDH less VCELL as the wordline rises, mV (project row) | at most 50 | 39.2 | 33.7 | 44.8 | 47.7 | 29.8 | extracted row and schematic canary row |
+| Wordline above VCELL, whole pattern, mV | at most 50 | 17.3 | 21.3 | 19.8 | 22.0 | 18.9 | extracted row |
+| Wordline minus VCELL at the far ends, mV (row_edges) | at most 50 | 15.9 | 17.0 | 14.3 | 12.9 | 18.0 | extracted row and schematic canary row |
+| Wordline minus VCELL, drawn row alone, mV (row.toml) | at most 50 | 10.0 | 13.2 | 9.8 | 9.9 | 13.4 | extracted row |
+| VDDH less VCELL as the wordline rises, mV (project row) | at most 50 | 38.3 | 33.4 | 44.5 | 46.8 | 29.6 | extracted row and schematic canary row |
 | Far-end wordline and VCELL swing, % (project rows) | at least 90 | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 | extracted row |
-| Read access, ns | at most 6 | | 5.90 | | | | extracted row, slower of codes 0 and 15 |
-| Sense-amplifier offset sigma, 30 samples, mV | at most 15 | 7.9 | | | | | schematic |
-| Worst hold margin of 256 mismatched cells at the lock, mV | at least 25 | 94.7 | 107.4 | 110.4 | 146.4 | 124.1 | schematic, two samples |
-| Lowest canary limit, mV (project row) | at least 327 | 346.8 | **302.9** | 452.6 | 430.8 | 534.1 | schematic, nominal |
+| Read access, ns | at most 6 | | 5.95 | | | | extracted row, slower of codes 0 and 15 |
+| Sense-amplifier offset sigma, 30 samples, mV | at most 15 | 7.8 | | | | | schematic |
+| Worst hold margin of 256 mismatched cells at the transient search's lock, mV | at least 25 | 47.1 | 80.8 | 141.5 | 127.6 | 134.7 | schematic, two samples |
+| Lowest canary limit over 16 mismatched canaries, mV (project row) | at least 327 | **315.4** | **264.8** | 415.5 | 401.8 | 501.1 | schematic, two samples |
+| Transient canary search finds a flip (project row) | | **no** | **no** | yes | yes | yes | schematic, two samples |
 | Leakage cut, % | at least 40 | | | 79.2 | | | extracted row |
 | Calibration lock, cycles | at most 200 | 190 | 190 | 135 | 190 | 102 | extracted row |
 | Locked code, controller and own search agree | | 0 | 0 | 7 | 0 | 10 | extracted row |
-| Supply current at 10 MHz, uA | at most 60 | 54.6 | | | | | extracted row |
-| Generator phase margin, deg | at least 60 | 74.8 | 72.5 | 73.9 | 75.1 | 68.5 | schematic |
-| Macro standby current, CEN high, clock stopped, uA | | 15.8 | 13.1 | 23.6 | 16.8 | 14.6 | extracted row |
-| Model against transistors, array leakage at the lock, % | at most 25 | 0.45 | 0.41 | 0.08 | 0.08 | 0.08 | model; whole array on transistors, extracted row |
+| VDDL after the lock with RET high from power-up, less its code, mV (project row) | at least -10 | 0.9 | 2.4 | 1.5 | -0.2 | 0.3 | extracted row |
+| Supply current at 10 MHz, uA | at most 60 | 52.6 | | | | | extracted row |
+| Generator phase margin, active, deg | at least 60 | 89.0 | 89.3 | 89.0 | 89.0 | 89.2 | schematic |
+| Generator phase margin, retention, deg (project row) | at least 60 | 88.4 | 88.6 | 88.6 | 88.1 | 88.8 | schematic |
+| Retention current at the pins, VDDH and VREF, uA (project rows) | at most 1 (ff 3, stretch 1.5) | 0.59 | 0.58 | **2.18** | 0.67 | 0.57 | extracted row |
+| Idle current, CEN high, clock stopped, not in retention, uA | | 14.0 | 11.5 | 20.6 | 15.1 | 12.8 | extracted row |
+| VDDL in retention less active, mV (project row on its magnitude) | at most 5 | 1.34 | 1.95 | 0.81 | 1.12 | -0.01 | extracted row |
+| Bits lost through retention and both ways out (project row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted row |
+| Dormant wordline in retention, mV (retention_row, project row) | at most 50 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | extracted row |
+| Model against transistors, array leakage at the lock, % | at most 25 | 0.51 | 0.53 | 0.01 | 0.10 | 0.01 | model; whole array on transistors, extracted row |
 | Model's array leakage cut at the lock, % (project row) | at least 40 | | | 79.2 | | | model |
 | Controller bench, failed checks | 0 | 0 | | | | | RTL, no corner |
 | Controller bench, first-failure codes covered | at least 17 | 17 | | | | | RTL, no corner |
@@ -75,18 +83,23 @@ are not met are listed in signoff/pending.
 | Controller routing violations | 0 | 0 | | | | | OpenROAD flow |
 | Controller worst slack, slow and fast corner, ns | at least 0 | 0.498, 0.098 | | | | | OpenROAD flow, routed |
 
-The canary's limit at ss is the one locked row that is missed. At ss, tt and
-sf the canary also does not flip within the controller's wait, so the
-calibration locks at code 0 there, where the worst cell still holds. VDDL
-moves by 28 to 47 mV on average under 10 MHz accesses against 10 mV. These
-are listed in signoff/pending, and doc/design_notes.rst records the attempts.
-The stretch rows are missed at read access (4 ns) and canary gap (60 mV, 160
-to 377 mV nominal), and met at leakage cut (50%).
+Worst hold margin and canary figures are the worse of the two mismatch
+samples. Retention figures come from the retention bench at the lock that
+its canary search reaches (codes 0, 0, 7, 0 and 10), and its stretch row
+(1.5 uA at ff) is missed. The canary's limit under code 1 at tt and ss, and
+its missing flip at tt and ss (and nominal at sf), are the rows not met: at
+tt, ss and sf the DAC's bottom code, not the canary, keeps the cells safe,
+with the hold margin above. VDDL moves by 28 to 47 mV on average under
+10 MHz accesses against 10 mV. These are listed in signoff/pending, with the
+analysis and attempts in doc/design_notes.rst and doc/attempts. The stretch
+rows are missed at read access (4 ns), canary gap (60 mV, 150 to 359 mV
+nominal) and retention current, and met at leakage cut (50%).
 
-The whole of CI took 103.5 CPU minutes and 1157 s of wall time on 8 cores in
-its last clean run (e9beb7f), against a budget of 150. By the CPU reference
-deck in doc/design_notes.rst that machine is about 9% faster than the one
-on which the budget was set, where the run would take about 113 minutes.
+The whole of CI took 160.1 CPU minutes and 1731 s of wall time on 8 cores
+in its last clean run (94cb1bf), on a machine where the CPU reference deck
+takes 58.8 s against 65.8 s on the one where the budget of 150 was set: about
+179 minutes there, over the budget. It stays open in signoff/pending, and
+doc/design_notes.rst ("CPU time of the benches") gives each bench's time.
 ngspice runs with jemalloc preloaded, which cut the macro decks' CPU time by
 about a third with the same results; `.ci/run` installs it.
 
