@@ -644,7 +644,11 @@ took 154 s of CPU for 921 time points on the circuit of e9beb7f and 202 s
 for 909 points on 94cb1bf, 31% more a point. With the generator of e9beb7f
 in the new macro it took 195 s, and with VDDR merged into VDDH 193 s, so
 the generator's retention parts and the switched supply explain about 4%
-and 5%. The remaining 22% is not yet located. The CPU budget stays open
+and 5%. The remaining 22% is not yet located. On top of the merged VDDR,
+the earlier sense amplifier and write driver, the control without its
+retention gates, and the earlier drawn row gave 171, 164 and 175 s, run
+three at a time against 193 s run alone, so those runs do not separate the
+causes from the machine's spread. The CPU budget stays open
 (signoff/pending, ci_budget).
 
 Memory allocator
