@@ -171,8 +171,9 @@ Calibration
    locks at code 0. CAL stays high until the lock, which switches on the
    canary's aid, low-threshold copies of the cell's own devices that speed
    up the flip of a canary past its limit. At ff and fs the canary flips
-   within the wait. At ss, tt and sf it does not, so the search runs to code
-   0. There the DAC's bottom code, not the canary, keeps the cells safe: the
+   within the wait, and at sf it does so in both mismatch samples. At ss and
+   tt, and nominal at sf, it does not, so the search runs to code 0. There
+   the DAC's bottom code, not the canary, keeps the cells safe: the
    worst of 256 mismatched cells holds 47.1 mV of margin at tt, 80.8 mV at
    ss and 102.4 mV at sf (nominal), with the generator at its retention bias
    (``hold_margin``, at the transient search's lock). A full search takes

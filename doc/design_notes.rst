@@ -648,7 +648,9 @@ and 5%. The remaining 22% is not yet located. On top of the merged VDDR,
 the earlier sense amplifier and write driver, the control without its
 retention gates, and the earlier drawn row gave 171, 164 and 175 s, run
 three at a time against 193 s run alone, so those runs do not separate the
-causes from the machine's spread. The CPU budget stays open
+causes from the machine's spread. Transparent huge pages for jemalloc's
+memory (MALLOC_CONF thp:always) took 5% off a short run of the function
+deck and are not yet in the benches. The CPU budget stays open
 (signoff/pending, ci_budget).
 
 Memory allocator
