@@ -26,6 +26,16 @@ def stored():
     return initial
 
 
+def cell_nodes(drawn):
+    nodes = []
+    for row in range(macro.ROWS):
+        for column in range(macro.COLUMNS):
+            for side in ("q", "qb"):
+                nodes.append((f"xrow{row}.{side}{column}",
+                              f"v({macro.cell_node(f'xmacro.xrow{row}', column, side, drawn)})"))
+    return nodes
+
+
 def levels_at(table, initial, instant):
     time = table["time"]
     return {(row, column): (value_at(time, table[f"xrow{row}.q{column}"], instant),
@@ -40,7 +50,7 @@ def access_time(environment, code):
     cycles += [dict(cen=0, we=0, canary=0, a=OTHER, din=0), dict(cen=0, we=0, canary=0, a=ROW, din=0)]
     edge = macro.rise_time(IDLE + 1)
     folder = environment.folder / f"code{code}"
-    nodes = macro.cell_probes(macro.drawn_row(environment.netlist))
+    nodes = cell_nodes(macro.drawn_row(environment.netlist))
     text = macro.deck(environment, code, cycles, f"read access at code {code}", initial=initial,
                       extra_nodes=nodes, reltol=RELTOL, stop=edge + TAIL)
     ngspice.run(text, "read", folder)

@@ -70,7 +70,12 @@ def word(bits, row):
 def probes(drawn):
     pairs = [("vddr", "v(xmacro.vddr)"), ("rm", "v(xmacro.rm)"), ("rbias", "v(xmacro.rbias)"),
              ("cen", "v(cen)"), ("ret", "v(ret)")]
-    return pairs + macro.cell_probes(drawn)
+    for row in range(macro.ROWS):
+        for column in range(macro.COLUMNS):
+            for side in ("q", "qb"):
+                pairs.append((f"xrow{row}.{side}{column}",
+                              f"v({macro.cell_node(f'xmacro.xrow{row}', column, side, drawn)})"))
+    return pairs
 
 
 def cell_levels(values, index=None):

@@ -30,7 +30,7 @@ XNBT reset out_true vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.4
 * output driver
 XPSB set_b set vddh vddh sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ light load on set
 XNSB set_b set vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast falling set_b
-XPOUT dout set_b vddh vddh sky130_fd_pr__pfet_01v8_hvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ hvt, off with VDDH across it while DOUT is low, 1.8 times the standard-Vt width for the same edge
+XPOUT dout set_b vddh vddh sky130_fd_pr__pfet_01v8_hvt w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ hvt holds DOUT low in retention, 1.8 times the standard-Vt width for the same edge
 XNOUT dout reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about as strong as XPOUT
 
 * output keeper, hvt pull-ups since DOUT holds its word through retention

@@ -287,17 +287,6 @@ def highest(table, names, after, before):
     return max(float(np.max(table[name][mask])) for name in names)
 
 
-def cell_probes(drawn):
-    """(name, ngspice vector) pairs of both nodes of every ordinary cell, named xrowR.qC and xrowR.qbC."""
-    pairs = []
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            for side in ("q", "qb"):
-                pairs.append((f"xrow{row}.{side}{column}",
-                              f"v({cell_node(f'xmacro.xrow{row}', column, side, drawn)})"))
-    return pairs
-
-
 def nodes(extra=()):
     """(name, ngspice vector) pairs saved by every macro deck."""
     pairs = [("clk", "v(clk)"), ("vddl", "v(xmacro.vddl)"),

@@ -180,13 +180,3 @@ def test_netlist_without_row_fails(cases):
         macro.drawn_row(path)
     with pytest.raises(FileNotFoundError):
         macro.drawn_row(cases / "missing.spice")
-
-
-def test_cell_probes_name_both_nodes_of_every_cell_in_both_netlists():
-    drawn = macro.cell_probes(True)
-    schematic = macro.cell_probes(False)
-    assert len(drawn) == len(schematic) == 2 * macro.ROWS * macro.COLUMNS
-    assert drawn[0] == ("xrow0.q0", "v(xmacro.xrow0.xcell0_q)")
-    assert drawn[1] == ("xrow0.qb0", "v(xmacro.xrow0.xcell0_qb)")
-    assert schematic[-1] == ("xrow15.qb15", "v(xmacro.xrow15.xcell15.qb)")
-    assert len({name for name, _ in drawn}) == len(drawn)
