@@ -174,10 +174,14 @@ Calibration
    within the wait, and at sf it does so in both mismatch samples. At ss and
    tt, and nominal at sf, it does not, so the search runs to code 0. There
    the DAC's bottom code, not the canary, keeps the cells safe: the
-   worst of 256 mismatched cells holds 47.1 mV of margin at tt, 80.8 mV at
-   ss and 102.4 mV at sf (nominal), with the generator at its retention bias
-   (``hold_margin``, at the transient search's lock). A full search takes
-   190 cycles of the 1 MHz clock.
+   worst of 256 mismatched cells holds 47.1 mV of margin at tt and 80.8 mV
+   at ss, and a cell without mismatch holds 102.4 mV at sf, with the
+   generator at its retention bias (``hold_margin``, at the transient
+   search's lock). The code is found at the temperature of the calibration,
+   and the hold margins above hold there. A macro that locked at code 0
+   keeps less margin as it warms, so the calibration is run again when the
+   temperature has risen since the lock. A full search takes 190 cycles of
+   the 1 MHz clock.
 
    .. image:: calibration_search.png
 

@@ -485,3 +485,10 @@ Review of the retention and access-cycle plan
      - No threshold-stopped pull-down is built. The ripple row stays unmet
        with the analysis of finding 27.
      - ``vddl_ripple`` in signoff/pending.
+   * - 42
+     - A macro locked at code 0 loses hold margin as it warms after the
+       lock.
+     - serious
+     - The datasheet asks for the calibration to be run again once the
+       temperature has risen since the lock.
+     - Not yet.
