@@ -39,7 +39,7 @@ plots:
 
 build: netlists rtl layout
 
-test:
+test: rtl
 	$(PYTHON) -m pytest -q tests
 
 function:

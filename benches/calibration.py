@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """calibration bench: the controller in d_cosim from power-up, checked against its own canary search."""
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -64,6 +65,17 @@ def stop_time(search_flip_code):
     return min(2e-6 + (cycles + 4) * PERIOD, CYCLES * PERIOD)
 
 
+def install_controller(vvp, folder):
+    """Copies the compiled controller into the run folder, where the deck names it.
+
+    ngspice lowercases the d_cosim model's sim_args, so an absolute path with a capital
+    letter names no file, and the controller would run with no ports.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(vvp, folder / "cal_bench.vvp")
+
+
 def main():
     environment = ngspice.Environment()
     vvp = environment.root / "build" / "rtl" / "cal_bench.vvp"
@@ -73,10 +85,11 @@ def main():
 
     deck = (environment.root / "benches" / "calibration.sp").read_text()
     title, body = deck.split("\n", 1)
-    body = body.replace("$ROOT", str(environment.root)).replace("$CLOCK\n", clock_source(environment.vdd))
+    body = body.replace("$CLOCK\n", clock_source(environment.vdd))
     body = body.replace("$STOP", f"{stop_time(search['flip_code']) * 1e6:.1f}u")
     text = f"{title}\n{environment.includes()}{body}"
     folder = environment.folder / "controller"
+    install_controller(vvp, folder)
     log = ngspice.run(text, "calibration", folder)
     figures = read_figures(log)
     requests, windows = access_counts(read_table(folder / "access", ["clk", "cen", "en", "cal"]),

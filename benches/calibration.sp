@@ -27,7 +27,9 @@ Ain [rst_source dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout
 
 Acontroller [dclk drst_n ddout15 ddout14 ddout13 ddout12 ddout11 ddout10 ddout9 ddout8 ddout7 ddout6 ddout5 ddout4 ddout3 ddout2 ddout1 ddout0]
 + [dcode3 dcode2 dcode1 dcode0 dcen dwe dcanary da3 da2 da1 da0 ddin15 ddin14 ddin13 ddin12 ddin11 ddin10 ddin9 ddin8 ddin7 ddin6 ddin5 ddin4 ddin3 ddin2 ddin1 ddin0 dcal dlocked derror dflip dflip3 dflip2 dflip1 dflip0] cal_logic
-.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_bench.vvp"]
+* ngspice lowercases sim_args, so the compiled controller is named relative to
+* the run folder, into which the bench copies it.
+.model cal_logic d_cosim simulation="ivlng" sim_args=["cal_bench.vvp"]
 
 * requests to the macro, 100 ps edges through 1 kOhm
 Arequest [dcode3 dcode2 dcode1 dcode0 dcen dwe dcanary da3 da2 da1 da0 ddin15 ddin14 ddin13 ddin12 ddin11 ddin10 ddin9 ddin8 ddin7 ddin6 ddin5 ddin4 ddin3 ddin2 ddin1 ddin0 dcal]

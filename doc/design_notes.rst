@@ -1420,3 +1420,19 @@ A fault check reruns every row
    run failed controller_failures with 105 failed checks, and the clean run
    was stopped, since ``signoff sim signoff/sram.toml controller`` meets the
    row on the unpatched RTL.
+
+Controller path lowercased in the calibration deck
+   A clean-clone ``.ci/run`` under ``/tmp/tmp.cXbXLFh7Nm`` gave no calibration
+   figure at any corner: the co-simulated controller's outputs stayed at 0
+   for the whole run, and the deck failed only at its last measurement after
+   about 45 CPU minutes a corner. ngspice lowercases the d_cosim model's
+   ``sim_args``, so the absolute path of ``cal_bench.vvp`` named no file once
+   the clone's path held a capital letter. Icarus printed "Unable to open
+   input file" and the co-simulator came up with no ports, which ngspice
+   reports as a warning only. A clone path without capitals ran right, so the
+   failure came and went with mktemp's name. The bench now copies the vvp
+   into its run folder and the deck names it there, and a log line of either
+   kind voids a run. ``tests/test_calibration_bench.py`` runs the controller
+   alone from a folder with capitals and reads CODE[3] high during the hold
+   after reset. A deck whose vvp is missing once hung in ngspice for over 10
+   minutes, so the failing case is tested on its log lines, not by a run.

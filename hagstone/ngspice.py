@@ -11,9 +11,11 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# d_cosim cannot roll back a rejected time step, so its two warnings void a run
+# d_cosim cannot roll back a rejected time step, so its two warnings void a run.
+# A co-simulator that did not load leaves its ports unconnected and warns only.
 FATAL = ("timestep too small", "Transient solution failed", "simulation(s) aborted",
-         "doAnalyses: ", "Error: ", "singular matrix", "time reversal", "XSPICE time is behind")
+         "doAnalyses: ", "Error: ", "singular matrix", "time reversal", "XSPICE time is behind",
+         "Unable to open input file", "mismatched XSPICE/co-simulator")
 
 
 # Every kit device gets its own copy of its model's bins, close to 1 MB a
@@ -89,7 +91,12 @@ def run(deck, name, folder):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    check_log(text, name, log)
+    return text
+
+
+def check_log(text, name, log):
+    """Raises SimulationError when an ngspice log holds a marker that voids the run."""
     for marker in FATAL:
         if marker in text:
             raise SimulationError(f"{name}: '{marker.strip()}' in {log}")
-    return text

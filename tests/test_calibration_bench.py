@@ -1,9 +1,11 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from hagstone import ngspice
 from hagstone.ngspice import SimulationError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "calibration.py"
@@ -104,3 +106,58 @@ def test_run_without_a_flip_goes_the_whole_way():
 def test_run_ends_after_the_slowest_lock_at_a_high_flip():
     assert calibration_bench.stop_time(15) < 60e-6
     assert calibration_bench.stop_time(15) > 2e-6 + (14 + 11 * 3) * 1e-6
+
+
+# the controller in d_cosim, from a run folder whose path has capital letters
+
+ROOT = Path(__file__).resolve().parent.parent
+VVP = ROOT / "build" / "rtl" / "cal_bench.vvp"
+
+
+def controller_deck():
+    """The bench's bridges and controller alone, reset released at 1 us, DOUT low.
+
+    The controller holds the code at 15 for 12 cycles after reset, so CODE[3] is high at 4 us.
+    """
+    template = (ROOT / "benches" / "calibration.sp").read_text()
+    start = template.index("Aclkin ")
+    end = template.index("\n", template.index(".model cal_logic"))
+    douts = "\n".join(f"Vdout{i} dout{i} 0 0" for i in range(16))
+    return f"""controller alone
+{template[start:end]}
+Vclk clk 0 pulse(0 1.8 0.5u 1n 1n 0.5u 1u)
+Vrst rst_source 0 pwl(0 0 1u 0 1.001u 1.8)
+{douts}
+Acode [dcode3] [s_code3] code_bridge
+.model code_bridge dac_bridge out_low=0 out_high=1.8 out_undef=0.9
+Rcode s_code3 0 1meg
+.tran 10n 5u
+.meas tran code3 find v(s_code3) at=4u
+.end
+"""
+
+
+def test_controller_runs_from_a_folder_with_capitals(cases):
+    assert VVP.is_file(), f"{VVP} is missing; run make rtl"
+    folder = cases / "Controller_CoSim"
+    calibration_bench.install_controller(VVP, folder)
+    log = ngspice.run(controller_deck(), "controller", folder)
+    code3 = float(re.search(r"^code3\s*=\s*(\S+)", log, re.MULTILINE).group(1))
+    assert code3 == pytest.approx(1.8, abs=0.01)
+
+
+CONTROLLER_NOT_LOADED = """cal_bench.vvp: Unable to open input file.
+Instance: acontroller   Message: Warning: mismatched XSPICE/co-simulator input counts: 18/0.
+Instance: acontroller   Message: Warning: mismatched XSPICE/co-simulator output counts: 35/0.
+"""
+
+
+def test_controller_that_does_not_load_fails():
+    """Log lines of a run whose vvp file was not found: each one alone voids the run."""
+    for line in CONTROLLER_NOT_LOADED.splitlines():
+        with pytest.raises(SimulationError):
+            ngspice.check_log(line + "\n" + LOG, "calibration", "calibration.log")
+
+
+def test_log_of_a_loaded_controller_passes():
+    ngspice.check_log(LOG, "calibration", "calibration.log")
