@@ -653,6 +653,14 @@ memory (MALLOC_CONF thp:always) took 5% off a short run of the function
 deck and are not yet in the benches. The CPU budget stays open
 (signoff/pending, ci_budget).
 
+The clean-clone ``.ci/run`` of 407298f (the calibration bench's vvp in its
+run folder, otherwise the circuit and benches of 94cb1bf) took 292.4 CPU
+minutes (284.2 user, 8.2 system) and 3095 s of wall time on a machine where
+the CPU reference deck then took 97.6 to 101.4 s (median 100.0 s, three
+copies at once). Scaled to the review's 65.8 s that is about 192 CPU
+minutes. One corner took 19.1 to 19.8 min for function, 11.2 min at fs to
+18.9 min at tt for calibration, and 6.5 to 7.7 min for retention.
+
 Memory allocator
    A macro deck holds about 3 GB, because every kit device gets its own copy
    of its model's bins when the subcircuit is expanded. A chain of 4,000 kit
